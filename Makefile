@@ -1,0 +1,34 @@
+# fanloop: `make` builds every layout and netlist built so far and signs them
+# off; `make test` is the test command that .ci/run calls.
+PY      ?= python3
+MAGIC   ?= magic
+SIGNOFF ?= signoff
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CONFIGS := signoff/primitives.toml signoff/adcsf.toml
+
+.PHONY: all gen check-layout unit signoff test clean
+
+all: gen signoff
+
+# Layouts (.mag, .gds) and schematics (.spice) of every primitive of the sweep.
+gen:
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) magic/gen.tcl </dev/null
+
+check-layout: gen
+	$(PY) checks/layout_check.py build/gds/diffpair_cc_*.gds
+
+unit:
+	$(PY) -m pytest -q tests
+
+# Each configuration's last line is its verdict; only SIGNOFF PASS is signed off.
+signoff: gen
+	@status=0; for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  $(SIGNOFF) run $$c > build/$$n.verdict 2>&1 || status=1; \
+	  cat build/$$n.verdict; \
+	done; exit $$status
+
+test: unit signoff
+
+clean:
+	rm -rf build

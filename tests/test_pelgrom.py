@@ -1,0 +1,86 @@
+"""Pelgrom hand calculation (analysis/pelgrom.py) and the Monte Carlo offset rows."""
+import csv
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "analysis"))
+import pelgrom  # noqa: E402
+
+KIT = {"nmos": {"delvto_mm": 0.0039, "factuo_mm": 0.005}, "pmos": {"delvto_mm": 0.0022, "factuo_mm": 0.0033}}
+
+
+def test_reads_the_kits_coefficients():
+    assert pelgrom.kit_coefficients() == KIT
+
+
+def test_hand_number_threshold_term_only():
+    # sqrt(2) x 3.9 mV.um / sqrt(8 x 4 um x 1 um) = 0.9750 mV
+    assert pelgrom.offset_sigma_mv(KIT["nmos"], 4, 1, 8, 0.0) == pytest.approx(0.9750, abs=1e-4)
+
+
+def test_hand_number_with_beta_term():
+    # pmos 32 um2 a side at Id/gm = 0.145 V: sqrt(2) x hypot(2.2, 0.4785) / sqrt(32) = 0.5629 mV
+    assert pelgrom.offset_sigma_mv(KIT["pmos"], 4, 1, 8, 0.145) == pytest.approx(0.5629, abs=1e-4)
+
+
+def test_a_larger_pair_has_the_smaller_offset_both_orders():
+    small = pelgrom.offset_sigma_mv(KIT["nmos"], 2, 0.5, 4, 0.08)
+    large = pelgrom.offset_sigma_mv(KIT["nmos"], 8, 2, 8, 0.08)
+    assert large < small and not small < large
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        pelgrom.kit_coefficients(tmp_path / "none.lib")
+
+
+def test_garbled_file_fails(tmp_path):
+    bad = tmp_path / "bad.lib"
+    bad.write_text(".param sg13g2_lv_nmos_delvto_mm = 0.0039\n.param sg13g2_lv_nmos_factuo_mm = x\n")
+    with pytest.raises(ValueError):
+        pelgrom.kit_coefficients(bad)
+
+
+def test_coefficient_out_of_range_fails(tmp_path):
+    text = (ROOT / "tests/fixtures/moslv_mismatch_ok.lib").read_text().replace("= 0.0039", "= 3.9")
+    bad = tmp_path / "bad.lib"
+    bad.write_text(text)
+    with pytest.raises(ValueError):
+        pelgrom.kit_coefficients(bad)
+
+
+def test_fixture_reads_like_the_kit():
+    assert pelgrom.kit_coefficients(ROOT / "tests/fixtures/moslv_mismatch_ok.lib") == KIT
+
+
+def test_bad_size_fails():
+    with pytest.raises(ValueError):
+        pelgrom.offset_sigma_mv(KIT["nmos"], 0, 1, 8, 0.1)
+
+
+def monte_carlo(bench):
+    """The bench's rows at tt from `signoff sim` (30 fixed seeds), on the extracted cells."""
+    out = ROOT / "build" / "pelgrom" / bench
+    run = subprocess.run(["signoff", "sim", "signoff/primitives.toml", bench, "--corner", "tt", "--out", str(out)],
+                         cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert run.returncode == 0, run.stdout + run.stderr
+    with open(out / "spec" / "values.csv") as handle:
+        return {row["row"]: float(row["value"]) for row in csv.DictReader(handle)}
+
+
+@pytest.mark.parametrize("bench,mos,side", [("pair_n", "nmos", "n"), ("pair_p", "pmos", "p")])
+def test_monte_carlo_agrees_with_pelgrom(bench, mos, side):
+    # Both benches: 32 um / 1 um a side (8 fingers of 4 um x 1 um), 100 uA a side.
+    rows = monte_carlo(bench)
+    id_over_gm = 100e-6 / (rows[f"gm_{side}"] * 1e-3)
+    hand = pelgrom.offset_sigma_mv(pelgrom.kit_coefficients()[mos], 4, 1, 8, id_over_gm)
+    ratio = rows[f"offset_sigma_{side}"] / hand
+    # 30 samples estimate a sigma within about +-13 % (one sigma); +-35 % still
+    # catches a factor of 2 or a lost sqrt(2).
+    assert 0.65 < ratio < 1.35, f"Monte Carlo {rows[f'offset_sigma_{side}']:.3f} mV against Pelgrom {hand:.3f} mV"

@@ -1,0 +1,35 @@
+# fanloop
+
+Magic Tcl layout primitives for IHP SG13G2 (1.2 V CMOS), and the ADCSF1-4 modulator built from them.
+
+- ADCSF1-4: a 3-bit continuous-time delta-sigma ADC inside the loop of a 4th-order Butterworth channel-select filter.
+- Fed in current mode by a passive mixer; 10 kOhm in-band transimpedance.
+- For: an RF receiver group that needs one baseband block that is TIA, channel-select filter and ADC at once.
+- Specification: signoff/adcsf.limits.toml (locked copy); the plan is the project's architecture document.
+
+## Set-up
+
+| command | what it does |
+|---|---|
+| `make` | generates every layout and netlist built so far (build/) and runs their sign-off; ends with signoff's verdict lines |
+| `make test` | the test command that .ci/run calls: unit tests (pytest), generators, then `signoff run` on every configuration |
+
+Tools the project needs, on PATH:
+- `signoff`: the project's sign-off (DRC, LVS, extraction, specification rows over corners and mismatch, faults). Its last line is the verdict; only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure stands in signoff/pending.
+- Magic 8.3 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, KLayout, ngspice 45, Python 3 with the packages in requirements.txt.
+
+## Status
+- Release 1 step 1: guard_ring and diffpair_cc (6 sizes) with DRC, LVS, extraction, offset and gm rows, layout check and its faults.
+- Everything not built yet, and every unmet row, stands in signoff/pending; CI prints that list.
+
+## Layout
+| folder | holds |
+|---|---|
+| magic/lib | shared Tcl: rules, grid snapping, via stacks, ports, the MOS finger wrapper, guard_ring |
+| magic/prim | primitive procs and the size sweep (sweep.tcl) |
+| benches | ngspice decks |
+| checks | layout checks (KLayout Python) |
+| signoff | configurations, the locked limits copy, pending |
+| tests | unit tests, fault patches |
+| docs | datasheets, the review table |
+| runs | one record per run that made a published figure |
