@@ -15,8 +15,8 @@ proc fl::guard_ring_check {p} {
     if {[dict get $p kind] ni {ptap ntap}} { error "guard_ring: kind is ptap or ntap" }
     lassign [dict get $p box] x0 y0 x1 y1
     if {$x1 <= $x0 || $y1 <= $y0} { error "guard_ring: box $x0 $y0 $x1 $y1 is empty" }
-    set wmin [expr {[fl::r Cnt.a] + 2 * [fl::r Cnt.c]}]
-    if {[dict get $p width] < $wmin} { error "guard_ring: width under $wmin um (Cnt.a + 2 Cnt.c)" }
+    set wmin [fl::snap [expr {[fl::r Cnt.a] + 2 * [fl::r Cnt.c]}]]
+    if {[dict get $p width] < $wmin - 1e-9} { error "guard_ring: width under $wmin um (Cnt.a + 2 Cnt.c)" }
     return $p
 }
 
