@@ -17,7 +17,7 @@ gen:
 check-layout: gen
 	$(PY) checks/layout_check.py build/gds/diffpair_cc_*.gds
 
-unit:
+unit: gen
 	$(PY) -m pytest -q tests
 
 # Each configuration's last line is its verdict; only SIGNOFF PASS is signed off.
@@ -28,7 +28,7 @@ signoff: gen
 	  cat build/$$n.verdict; \
 	done; exit $$status
 
-test: unit signoff
+test: unit check-layout signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,396 @@
+"""checks/layout_check.py: the sweep passes; defect cells built by Magic fail.
+
+Defect cells come from the product's Tcl with one proc redefined (a planted
+test bug in a temporary Tcl file), never from a switch in the product.
+"""
+import os
+import random
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+CHECK = REPO / "checks" / "layout_check.py"
+FAULTS = REPO / "tests" / "faults"
+SWEEP = ["diffpair_cc_n_w2_l0p5_nf4", "diffpair_cc_n_w4_l1_nf8", "diffpair_cc_n_w8_l2_nf8",
+         "diffpair_cc_p_w2_l0p5_nf4", "diffpair_cc_p_w4_l1_nf8", "diffpair_cc_p_w8_l2_nf8"]
+ONE_ROW = "type nmos w 2 l 0.5 nf 4 rows 1"   # ABBAABBA
+TWO_ROWS = "type nmos w 4 l 1 nf 8 rows 2"    # ABBAABBA over BAABBAAB
+GATPOLY, ACTIV, CONT = (5, 0), (1, 0), (6, 0)
+
+BUG_HEAD = "# Deliberate test bug (tests/test_layout_check.py): {what}\n"
+
+# Redefine fl::place to record placements; draw all but each row's end
+# finger (leftmost or rightmost) just before the cell is written.
+DROP_DUMMY = """
+rename fl::place fl::place_drawn
+rename fl::write_cell fl::write_cell_real
+set ::placed {}
+proc fl::place {g x y flip} { lappend ::placed [list $g $x $y $flip] }
+proc fl::write_cell {name build} {
+    foreach y [lsort -unique [lmap p $::placed {lindex $p 2}]] {
+        set row [lsearch -all -inline -exact -index 2 $::placed $y]
+        set drop [lindex [lsort -real [lmap p $row {lindex $p 1}]] %s]
+        foreach p $row {
+            if {[lindex $p 1] != $drop} { fl::place_drawn {*}$p }
+        }
+    }
+    fl::write_cell_real $name $build
+}
+"""
+
+# Draw the ring, then run an erase command in a box: GAP is 1 um across the
+# middle of the ring's top side, RING the ring's whole outer box.
+EDIT_RING = """
+rename fl::guard_ring fl::guard_ring_real
+proc fl::guard_ring {p} {
+    set outer [fl::guard_ring_real $p]
+    lassign [dict get $p box] x0 y0 x1 y1
+    set xm [expr {($x0 + $x1) / 2.0}]
+    %s
+    %s
+    return $outer
+}
+"""
+GAP = """box values [fl::snap [expr {$xm - 0.5}]]um [fl::snap $y1]um \\
+        [fl::snap [expr {$xm + 0.5}]]um [fl::snap [lindex $outer 3]]um"""
+RING = "box values {*}[lmap v $outer {string cat $v um}]"
+
+
+def pattern(rows):
+    return "proc fl::cc_pattern {nf rows} { return {%s} }" % " ".join(rows)
+
+
+# name: (what the bug does, cell parameters, Tcl redefinition)
+BUGS = {
+    "ring_removed": ("no guard ring", ONE_ROW, "proc fl::guard_ring {p} { return {} }"),
+    "ring_opened": ("1 um gap cut in the ring's top side", ONE_ROW, EDIT_RING % (GAP, "erase")),
+    "ring_bare": ("ring Metal1 cut for 1 um on the top side", ONE_ROW,
+                  EDIT_RING % (GAP, "erase metal1")),
+    "ring_no_cont": ("ring contacts erased", ONE_ROW, EDIT_RING % (RING, "erase psc")),
+    "left_dummy_removed": ("no left dummy", TWO_ROWS, DROP_DUMMY % "0"),
+    "right_dummy_removed": ("no right dummy", TWO_ROWS, DROP_DUMMY % "end"),
+    "abab": ("ABAB in every row", TWO_ROWS, pattern(["ABABABAB", "ABABABAB"])),
+    "split_rows": ("all A in the top row, all B in the bottom row", TWO_ROWS,
+                   pattern(["AAAAAAAA", "BBBBBBBB"])),
+    "a_left": ("A heavier left", ONE_ROW, pattern(["AAAABBBB"])),
+    "a_right": ("A heavier right", ONE_ROW, pattern(["BBBBAAAA"])),
+    # Rows balanced in x, 8 A and 8 B in all, but A mostly in one row.
+    "a_top": ("A heavier in the top row", TWO_ROWS, pattern(["ABAAAABA", "BABBBBAB"])),
+    "a_bottom": ("A heavier in the bottom row", TWO_ROWS, pattern(["BABBBBAB", "ABAAAABA"])),
+}
+
+
+def magic_cmd(script):
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        pytest.fail("PDK_ROOT is not set: Magic cannot build the cells")
+    rc = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    if not rc.is_file():
+        pytest.fail(f"no magicrc at {rc}")
+    if shutil.which("magic") is None:
+        pytest.fail("magic is not on PATH")
+    return ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)]
+
+
+def gen_pieces(magic_dir):
+    """The files magic/gen.tcl sources, in its order."""
+    m = re.search(r"foreach f \{([^}]*)\}", (magic_dir / "gen.tcl").read_text())
+    if not m:
+        pytest.fail("cannot find the sourced pieces in magic/gen.tcl")
+    return m.group(1).split()
+
+
+def bug_script(magic_dir, name, what, params, tcl, build):
+    return (BUG_HEAD.format(what=what)
+            + f"set here {{{magic_dir}}}\n"
+            + f"foreach f {{{' '.join(gen_pieces(magic_dir))}}} {{ source $here/$f }}\n"
+            + tcl + "\n"
+            + f"if {{[catch {{fl::diffpair_cc {{{params} name {name}}} {{{build}}}}} err]}} {{\n"
+            + "    puts stderr \"bug build: $err\"\n    exit 1\n}\nquit -noprompt\n")
+
+
+def run_all(jobs, cwd):
+    """Run Magic jobs [(cmd, env)] in parallel; fail on any non-zero exit."""
+    procs = [subprocess.Popen(cmd, cwd=cwd, env=env, stdin=subprocess.DEVNULL,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+             for cmd, env in jobs]
+    for p, (cmd, _) in zip(procs, jobs):
+        out, _ = p.communicate(timeout=120)
+        if p.returncode != 0:
+            pytest.fail(f"{' '.join(cmd)} exited {p.returncode}:\n{out[-2000:]}")
+
+
+def run_check(*paths):
+    r = subprocess.run([sys.executable, str(CHECK), *map(str, paths)],
+                       capture_output=True, text=True, timeout=120)
+    return r.returncode, r.stdout
+
+
+def messages(stdout):
+    """Defect messages of a one-file run; [] for PASS."""
+    line = stdout.strip()
+    assert "\n" not in line, stdout
+    _, verdict = line.split(": ", 1)
+    if verdict == "PASS":
+        return []
+    assert verdict.startswith("FAIL: "), line
+    return verdict[len("FAIL: "):].split("; ")
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    """The sweep (magic/gen.tcl) and every defect cell, all built by Magic."""
+    tmp = tmp_path_factory.mktemp("fl")
+    build = tmp / "build"
+    env = dict(os.environ, FL_BUILD=str(build))
+    env.pop("FL_CELLS", None)
+    jobs = [(magic_cmd(REPO / "magic" / "gen.tcl"), env)]
+    for name, (what, params, tcl) in BUGS.items():
+        script = tmp / f"bug_{name}.tcl"
+        script.write_text(bug_script(REPO / "magic", name, what, params, tcl, build))
+        jobs.append((magic_cmd(script), os.environ.copy()))
+    run_all(jobs, tmp)
+    gds = build / "gds"
+    for name in SWEEP + list(BUGS):
+        if not (gds / f"{name}.gds").is_file():
+            pytest.fail(f"Magic wrote no {name}.gds")
+    return gds
+
+
+def edited(src, dst, edit):
+    """Copy of a flat GDS after edit(layout, top cell)."""
+    ly = db.Layout()
+    ly.read(str(src))
+    edit(ly, ly.top_cell())
+    ly.write(str(dst))
+    return dst
+
+
+def first_gate(ly, top, k=1):
+    """The top row's k-th gate from the left (0: the dummy, 1: first A)."""
+    rec = lambda ld: db.Region(top.begin_shapes_rec(ly.find_layer(*ld))).merged()
+    gates = list((rec(GATPOLY) & rec(ACTIV)).each())
+    y = max(g.bbox().top for g in gates)
+    row = sorted((g for g in gates if g.bbox().top == y), key=lambda g: g.bbox().left)
+    return db.Region(row[k])
+
+
+def shift_piece(layer, dx, dy):
+    """Edit: move the layer's piece under the first gate by (dx, dy) dbu."""
+    def edit(ly, top):
+        li = ly.find_layer(*layer)
+        r = db.Region(top.begin_shapes_rec(li)).merged()
+        piece = r.interacting(first_gate(ly, top))
+        assert piece.count() == 1
+        moved = (r - piece) + piece.moved(dx, dy)
+        top.shapes(li).clear()
+        top.shapes(li).insert(moved)
+    return edit
+
+
+def trim_top(k, d):
+    """Edit: lower the top edge of the k-th gate's Activ by d dbu."""
+    def edit(ly, top):
+        li = ly.find_layer(*ACTIV)
+        r = db.Region(top.begin_shapes_rec(li)).merged()
+        piece = r.interacting(first_gate(ly, top, k))
+        b = piece.bbox()
+        trimmed = (r - piece) + (piece & db.Region(db.Box(b.left, b.bottom, b.right, b.top - d)))
+        top.shapes(li).clear()
+        top.shapes(li).insert(trimmed)
+    return edit
+
+
+def float_first_gate(ly, top):
+    """Edit: drop the Cont on the first gate's poly, leaving it on no net."""
+    rec = lambda ld: db.Region(top.begin_shapes_rec(ly.find_layer(*ld)))
+    poly = rec(GATPOLY).merged().interacting(first_gate(ly, top))
+    cont = rec(CONT)
+    on_gate = cont.interacting(poly).not_interacting(rec(ACTIV))
+    assert on_gate.count() > 0
+    keep = cont - on_gate  # before the clear: the region reads the layer lazily
+    top.shapes(ly.find_layer(*CONT)).clear()
+    top.shapes(ly.find_layer(*CONT)).insert(keep)
+
+
+def short_g1_g2(ly, top):
+    """Edit: a Metal3 box over the G1 and G2 labels, joining the two nets."""
+    it = top.begin_shapes_rec(ly.find_layer(30, 25))
+    at = {t.string: t.bbox() for t in db.Texts(it).each()}
+    top.shapes(ly.find_layer(30, 0)).insert((at["G1"] + at["G2"]).enlarged(100))
+
+
+def clear_layer(layer):
+    def edit(ly, top):
+        top.shapes(ly.find_layer(*layer)).clear()
+    return edit
+
+
+# ---- the sweep --------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", SWEEP)
+def test_sweep_cell_passes(built, cell):
+    rc, out = run_check(built / f"{cell}.gds")
+    assert (rc, out.strip()) == (0, f"{cell}: PASS")
+
+
+# ---- defects built by Magic ------------------------------------------------
+
+@pytest.mark.parametrize("bug, expected", [
+    ("ring_removed", ["guard ring missing"]),
+    ("ring_opened", ["guard ring open"]),
+    ("ring_bare", ["guard ring not strapped: 0.3600 um2 of tap without Metal1"]),
+    # Magic takes the contact strip's diffusion with the contacts: two bare loops stay.
+    ("ring_no_cont", ["guard ring not strapped: 2 tap piece(s) without Cont"]),
+])
+def test_ring_defect_fails(built, bug, expected):
+    rc, out = run_check(built / f"{bug}.gds")
+    assert rc == 1 and messages(out) == expected, out
+
+
+@pytest.mark.parametrize("bug, end", [("left_dummy_removed", "left"),
+                                      ("right_dummy_removed", "right")])
+def test_dummy_removed_fails_in_each_row(built, bug, end):
+    rc, out = run_check(built / f"{bug}.gds")
+    msgs = messages(out)
+    assert rc == 1 and len(msgs) == 2, out
+    for row, m in zip(("row 1", "row 2"), msgs):
+        assert m.startswith(f"dummy finger missing: {row} ") and m.endswith(f" {end}"), out
+
+
+def test_dummy_inside_row_fails(built, tmp_path):
+    gds = edited(built / f"{SWEEP[0]}.gds", tmp_path / "inner.gds", float_first_gate)
+    rc, out = run_check(gds)
+    msgs = messages(out)
+    assert rc == 1 and msgs[0].startswith("dummy finger inside row 1 "), out
+    assert "centroid broken: 3 G1 gates vs 4 G2 gates" in msgs, out
+
+
+def test_shorted_gates_fail(built, tmp_path):
+    gds = edited(built / f"{SWEEP[0]}.gds", tmp_path / "short.gds", short_g1_g2)
+    rc, out = run_check(gds)
+    assert rc == 1 and "centroid broken: G1 and G2 shorted on 8 gate(s)" in messages(out), out
+
+
+@pytest.mark.parametrize("bug, sign", [("abab", "-"), ("a_left", "-"), ("a_right", "")])
+def test_x_centroid_broken_fails(built, bug, sign):
+    rc, out = run_check(built / f"{bug}.gds")
+    msgs = messages(out)
+    assert rc == 1 and msgs and all(m.startswith("centroid broken") for m in msgs), out
+    assert re.search(rf"G1 - G2 dx {sign}[1-9]", msgs[0]), out
+    assert any(" row 1 " in m for m in msgs), out
+
+
+def test_row_with_one_side_fails(built):
+    rc, out = run_check(built / "split_rows.gds")
+    msgs = messages(out)
+    assert rc == 1 and msgs[0].startswith("centroid broken: G1 - G2 dx 0.0000 um, dy "), out
+    assert [m for m in msgs if m.endswith("has one side only")] == [
+        "centroid broken: row 1 (y -2.095..1.905 um) has one side only",
+        "centroid broken: row 2 (y -9.555..-5.555 um) has one side only"], out
+
+
+@pytest.mark.parametrize("bug, sign", [("a_top", ""), ("a_bottom", "-")])
+def test_y_centroid_broken_fails(built, bug, sign):
+    rc, out = run_check(built / f"{bug}.gds")
+    msgs = messages(out)
+    assert rc == 1 and len(msgs) == 1, out
+    assert re.fullmatch(rf"centroid broken: G1 - G2 dx 0\.0000 um, dy {sign}[1-9][.0-9]* um",
+                        msgs[0]), out
+
+
+# ---- the 0.01 um centroid limit: at it passes, just past it fails ----------
+# The moved gate is one of 4 G1 gates (one row, or one of two rows): its
+# shift over 4 is the G1 centroid's shift.  40 nm -> 0.010 um, 44 nm -> 0.011 um.
+
+ROW1 = "centroid broken: row 1 (y -1.095..0.905 um) G1 - G2"
+ROW1_OF_2 = "centroid broken: row 1 (y -2.095..1.905 um) G1 - G2"
+WHOLE = "centroid broken: G1 - G2"
+
+
+@pytest.mark.parametrize("cell, layer, dx, dy, expected", [
+    (SWEEP[0], GATPOLY, 40, 0, []),
+    (SWEEP[0], GATPOLY, 44, 0, [f"{WHOLE} dx 0.0110 um, dy 0.0000 um", f"{ROW1} dx 0.0110 um"]),
+    (SWEEP[0], GATPOLY, -44, 0, [f"{WHOLE} dx -0.0110 um, dy 0.0000 um", f"{ROW1} dx -0.0110 um"]),
+    (SWEEP[0], ACTIV, 0, 40, []),
+    (SWEEP[0], ACTIV, 0, 44, [f"{WHOLE} dx 0.0000 um, dy 0.0110 um"]),
+    (SWEEP[0], ACTIV, 0, -44, [f"{WHOLE} dx 0.0000 um, dy -0.0110 um"]),
+    # Two rows: 8 G1 gates in all, so only the row's centroid is past the limit.
+    (SWEEP[1], GATPOLY, 40, 0, []),
+    (SWEEP[1], GATPOLY, 44, 0, [f"{ROW1_OF_2} dx 0.0110 um"]),
+    (SWEEP[1], GATPOLY, -44, 0, [f"{ROW1_OF_2} dx -0.0110 um"]),
+])
+def test_centroid_limit(built, tmp_path, cell, layer, dx, dy, expected):
+    gds = edited(built / f"{cell}.gds", tmp_path / f"{cell}.gds", shift_piece(layer, dx, dy))
+    rc, out = run_check(gds)
+    assert (rc, messages(out)) == (1 if expected else 0, expected), out
+
+
+# Equal area is exact: 1 nm off one gate's width (0.0005 um2) fails, either side.
+@pytest.mark.parametrize("k, expected", [
+    (1, "centroid broken: gate area G1 3.9995 um2 vs G2 4.0000 um2"),
+    (2, "centroid broken: gate area G1 4.0000 um2 vs G2 3.9995 um2"),
+])
+def test_unequal_gate_area_fails(built, tmp_path, k, expected):
+    gds = edited(built / f"{SWEEP[0]}.gds", tmp_path / "area.gds", trim_top(k, 1))
+    rc, out = run_check(gds)
+    assert (rc, messages(out)) == (1, [expected]), out
+
+
+# ---- inputs the check cannot use: exit 2 -----------------------------------
+
+def test_missing_gds_exits_2(tmp_path):
+    rc, out = run_check(tmp_path / "absent.gds")
+    assert rc == 2 and "cannot check" in out
+
+
+def test_garbled_gds_exits_2(tmp_path):
+    gds = tmp_path / "garbled.gds"
+    gds.write_bytes(random.Random(1).randbytes(4096))
+    rc, out = run_check(gds)
+    assert rc == 2 and "cannot check" in out
+
+
+@pytest.mark.parametrize("layer, what", [((30, 25), "no G1/G2 label"),
+                                         (GATPOLY, "no gates")])
+def test_gds_lacking_labels_or_gates_exits_2(built, tmp_path, layer, what):
+    gds = edited(built / f"{SWEEP[0]}.gds", tmp_path / "stripped.gds", clear_layer(layer))
+    rc, out = run_check(gds)
+    assert rc == 2 and what in out, out
+
+
+def test_worst_file_sets_exit_code(built, tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02garbage" * 8)
+    good, bad = built / f"{SWEEP[0]}.gds", built / "ring_removed.gds"
+    assert run_check(good, bad)[0] == 1
+    assert run_check(bad, good)[0] == 1
+    assert run_check(bad, garbled)[0] == 2
+    assert run_check(garbled, bad)[0] == 2
+    rc, out = run_check(garbled, good)
+    assert rc == 2 and f"{SWEEP[0]}: PASS" in out.splitlines()
+
+
+# ---- the fault patches of tests/faults apply and are caught ----------------
+
+@pytest.mark.parametrize("patch, expected", [
+    ("ring_removed", "guard ring missing"),
+    ("dummy_removed", "dummy finger missing"),
+    ("centroid_broken", "centroid broken"),
+])
+def test_fault_patch_is_caught(tmp_path, patch, expected):
+    shutil.copytree(REPO / "magic", tmp_path / "magic")
+    r = subprocess.run(["patch", "-p1", "-i", str(FAULTS / f"{patch}.patch")],
+                       cwd=tmp_path, capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    env = dict(os.environ, FL_BUILD=str(tmp_path / "build"), FL_CELLS=SWEEP[1])
+    run_all([(magic_cmd(tmp_path / "magic" / "gen.tcl"), env)], tmp_path)
+    rc, out = run_check(tmp_path / "build" / "gds" / f"{SWEEP[1]}.gds")
+    msgs = messages(out)
+    assert rc == 1 and msgs and all(m.startswith(expected) for m in msgs), out
