@@ -32,7 +32,7 @@ def main():
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 900, 700)  # noqa: F821
+    view.save_image(png, 640, 480)  # noqa: F821
 
 
 main()
