@@ -1,0 +1,196 @@
+# finger_rows: rows of single MOS fingers with their buses, straps, dummies
+# and guard ring; the common body of every transistor primitive.
+#   p: dict with
+#     rows    list of row dicts:
+#               g        finger geometry from fl::finger (one size a row)
+#               fingers  list of {gate left right}: the nets of each finger's
+#                        gate and left and right source/drain strips
+#               gates    gate bus nets, nearest the fingers first
+#               chans    channel bus nets (under the strips), nearest first
+#     ring    ptap | ntap
+#     bulk    {NAME INDEX} port of the ring
+#     ports   list of {NAME INDEX}: port labels on the Metal3 straps
+#     labels  nets labelled on their strap but not ports (for the layout check)
+# Every row gets one dummy finger at each end, tied to the ring by Metal1.
+# Row 0 has its gates up; row 1 is mirrored under it with the channels
+# adjacent; rows 2 and 3 repeat that under row 1.  Each net runs on a Metal2
+# bus per row, and a Metal3 strap per net at the right joins its buses.
+
+proc fl::row_frame {row} {
+    set g [dict get $row g]
+    set bw [fl::r wire]
+    set pb [expr {$bw + [fl::r wire_sp]}]
+    set ext [expr {[fl::r via_box] / 2.0 + [fl::r enc]}]
+    set act [dict get $g act_hw]
+    set sdx [dict get $g sd_x]
+    # Finger pitch: two diffusions at Act.b; the via landings keep M1.b.
+    set pitch [fl::snap [expr {max(2 * $act + [fl::r Act.b], 2 * ($sdx + $ext) + [fl::r M1.b])}]]
+    set gb [dict create]
+    set k 1
+    foreach net [dict get $row gates] {
+        dict set gb $net [expr {[dict get $g pc_y] + [dict get $g pc_hh] + $k * $pb}]
+        incr k
+    }
+    set cb [dict create]
+    set k 0
+    foreach net [dict get $row chans] {
+        dict set cb $net [expr {[dict get $g sd_y0] - ($k + 0.5) * $pb}]
+        incr k
+    }
+    set hi [expr {[dict get $g pc_y] + [dict get $g pc_hh]}]
+    if {[dict size $gb] > 0} { set hi [expr {max($hi, [lindex [dict values $gb] end] + $bw / 2.0)}] }
+    set lo [dict get $g poly_y0]
+    if {[dict size $cb] > 0} { set lo [expr {min($lo, [lindex [dict values $cb] end] - $bw / 2.0)}] }
+    set n [llength [dict get $row fingers]]
+    return [dict create pitch $pitch gb $gb cb $cb hi $hi lo $lo n $n \
+        xd1 [expr {($n + 1) * $pitch}] ext $ext]
+}
+
+proc fl::finger_rows_check {p} {
+    foreach key {rows ring bulk ports} {
+        if {![dict exists $p $key]} { error "finger_rows: parameter '$key' is missing" }
+    }
+    if {[llength [dict get $p rows]] < 1 || [llength [dict get $p rows]] > 4} {
+        error "finger_rows: 1 to 4 rows"
+    }
+    set r 0
+    foreach row [dict get $p rows] {
+        foreach f [dict get $row fingers] {
+            lassign $f gate left right
+            if {$gate ni [dict get $row gates]} { error "finger_rows: row $r: gate net $gate has no gate bus" }
+            foreach net [list $left $right] {
+                if {$net ni [dict get $row chans]} { error "finger_rows: row $r: strip net $net has no channel bus" }
+            }
+        }
+        if {[llength [dict get $row fingers]] < 1} { error "finger_rows: row $r has no finger" }
+        incr r
+    }
+}
+
+proc fl::finger_rows {p} {
+    fl::finger_rows_check $p
+    set bw [fl::r wire]
+    set pb [expr {$bw + [fl::r wire_sp]}]
+    set gap [fl::r ring_gap]
+    # Frames, row origins and senses.
+    set frames {}
+    set origins {}
+    set senses {}
+    set bottom 0.0
+    set r 0
+    foreach row [dict get $p rows] {
+        set f [fl::row_frame $row]
+        set s [expr {($r % 2) == 0 ? 1 : -1}]
+        if {$r == 0} {
+            set y0 0.0
+        } elseif {$s > 0} {
+            set y0 [expr {$bottom - [fl::r wire_sp] - [dict get $f hi]}]
+        } else {
+            set y0 [expr {$bottom - [fl::r wire_sp] + [dict get $f lo]}]
+        }
+        set bottom [expr {$s > 0 ? $y0 + [dict get $f lo] : $y0 - [dict get $f hi]}]
+        if {$r == 0} { set top [expr {$y0 + [dict get $f hi]}] }
+        lappend frames $f
+        lappend origins $y0
+        lappend senses $s
+        incr r
+    }
+    # Straps at the right of the longest row, one per net, in first-use order.
+    set xr 0.0
+    set xl 0.0
+    set nets {}
+    foreach row [dict get $p rows] f $frames {
+        set act [dict get [dict get $row g] act_hw]
+        set xr [expr {max($xr, [dict get $f xd1] + $act)}]
+        set xl [expr {min($xl, -$act)}]
+        foreach net [concat [dict get $row gates] [dict get $row chans]] {
+            if {$net ni $nets} { lappend nets $net }
+        }
+    }
+    set strap [dict create]
+    set i 0
+    foreach net $nets {
+        dict set strap $net [expr {$xr + $gap + $i * $pb}]
+        incr i
+    }
+    set xs_end [expr {[dict get $strap [lindex $nets end]] + $bw / 2.0}]
+    set ring_in [list [expr {$xl - $gap}] [expr {$bottom - $gap}] [expr {$xs_end + $gap}] [expr {$top + $gap}]]
+    set busy [dict create]
+    foreach row [dict get $p rows] f $frames y0 $origins s $senses {
+        fl::draw_row $row $f $y0 $s $ring_in $strap
+        foreach {net yl} [concat [dict get $f gb] [dict get $f cb]] {
+            dict lappend busy $net [expr {$y0 + $s * $yl}]
+        }
+    }
+    set ext [expr {[fl::r via_box] / 2.0 + [fl::r enc]}]
+    foreach net $nets {
+        set ys [lsort -real [dict get $busy $net]]
+        set ya [expr {[lindex $ys 0] - $ext}]
+        set yb [expr {[lindex $ys end] + $ext}]
+        if {$yb - $ya < 1.0} {
+            set ym [expr {($ya + $yb) / 2.0}]
+            set ya [expr {$ym - 0.5}]
+            set yb [expr {$ym + 0.5}]
+        }
+        fl::wire metal3 [dict get $strap $net] $ya [dict get $strap $net] $yb $bw
+    }
+    fl::guard_ring [dict create box $ring_in kind [dict get $p ring] port [dict get $p bulk]]
+    set named [dict get $p ports]
+    if {[dict exists $p labels]} {
+        foreach net [dict get $p labels] { lappend named [list $net 0] }
+    }
+    foreach item $named {
+        lassign $item net index
+        if {![dict exists $strap $net]} { error "finger_rows: port $net has no bus" }
+        set x [dict get $strap $net]
+        set y [lindex [lsort -real [dict get $busy $net]] end]
+        set box [list [expr {$x - $bw / 2.0}] [expr {$y - $bw / 2.0}] [expr {$x + $bw / 2.0}] [expr {$y + $bw / 2.0}]]
+        if {$index > 0} {
+            fl::pin $net $index metal3 {*}$box
+        } else {
+            box values {*}[lmap v $box {string cat [fl::snap $v] um}]
+            label $net c metal3
+        }
+    }
+}
+
+# One row: dummies tied to the ring, fingers with their strips and gate
+# stubs down to their buses, the buses out to the straps.
+proc fl::draw_row {row f y0 s ring_in strap} {
+    set g [dict get $row g]
+    dict with g {}
+    set pitch [dict get $f pitch]
+    set ext [dict get $f ext]
+    set bw [fl::r wire]
+    foreach {x side} [list 0.0 left [dict get $f xd1] right] {
+        fl::place $g $x $y0 [expr {$s < 0}]
+        set ya [expr {$y0 + $s * $sd_y0}]
+        set yb [expr {$y0 + $s * ($pc_y + $pc_hh)}]
+        if {$side eq "left"} {
+            fl::rect metal1 [lindex $ring_in 0] $ya [expr {$x + $sd_x + $sd_hw}] $yb
+        } else {
+            fl::rect metal1 [expr {$x - $sd_x - $sd_hw}] $ya [lindex $ring_in 2] $yb
+        }
+    }
+    set k 1
+    foreach finger [dict get $row fingers] {
+        lassign $finger gnet nl nr
+        set x [expr {$k * $pitch}]
+        fl::place $g $x $y0 [expr {$s < 0}]
+        foreach {xs net} [list [expr {$x - $sd_x}] $nl [expr {$x + $sd_x}] $nr] {
+            set yb [expr {$y0 + $s * [dict get $f cb $net]}]
+            fl::rect metal1 [expr {$xs - $ext}] [expr {$y0 + $s * ($sd_y0 + 0.1)}] [expr {$xs + $ext}] $yb
+            fl::via $xs $yb 1 2
+        }
+        set yb [expr {$y0 + $s * [dict get $f gb $gnet]}]
+        fl::rect metal1 [expr {$x - $ext}] [expr {$y0 + $s * $pc_y}] [expr {$x + $ext}] $yb
+        fl::via $x $yb 1 2
+        incr k
+    }
+    set x_first [expr {$pitch - $act_hw}]
+    foreach {net yl} [concat [dict get $f gb] [dict get $f cb]] {
+        set yb [expr {$y0 + $s * $yl}]
+        fl::wire metal2 $x_first $yb [expr {[dict get $strap $net] + $bw / 2.0}] $yb $bw
+        fl::via [dict get $strap $net] $yb 2 3
+    }
+}
