@@ -1,0 +1,117 @@
+# dac_unit: one unit cell of a current-steering DAC inside an n-well ring.
+# A cascoded pmos current source (S -> X1 -> X2) and a pmos switch pair that
+# steers the unit current from X2 to OUTP (SWP low) or OUTN (SWN low).
+#   iu          unit current, uA (sets the source finger count)
+#   jsq         source current a square (W/L = 1), uA: every unit of the
+#               sweep shares one source gate voltage VBP at this density
+#   w l         source finger width and length, um
+#   srows       source rows: 1, or 2 (half the fingers in each)
+#   wc lc nfc   cascode finger width, length and count
+#   ws ls nfs   switch finger width, length and fingers a side
+#   name        cell name (default dac_unit_<iu>u)
+# Why pmos (against the first integrator's 0.6 V input common mode): the
+# cell sources into the virtual ground and the fixed sinks are nmos, as the
+# architecture's DAC1 plans; pmos A_VT (2.2 mV.um) is 0.56 of the nmos one
+# (3.9 mV.um), which outweighs the 0.48 V of headroom (1.08 V - 0.6 V at the
+# slow corners) against the nmos's 0.6 V: see docs/datasheets/dac_unit.md.
+# Ports: OUTP OUTN SWP SWN VBP VBC S B; X1 and X2 are labelled, not ports.
+
+proc fl::dac_unit_defaults {} {
+    return [dict create iu 17.14 jsq 5.357 w 4 l 15 srows 2 wc 16 lc 0.5 nfc 2 \
+        ws 4 ls 0.13 nfs 2 name ""]
+}
+
+proc fl::dac_unit_check {p} {
+    set p [dict merge [fl::dac_unit_defaults] $p]
+    dict with p {
+        if {$iu <= 0 || $jsq <= 0} { error "dac_unit: iu and jsq must be positive" }
+        if {$srows ni {1 2}} { error "dac_unit: srows is 1 or 2" }
+        foreach a [list $l $lc $ls] {
+            if {$a < [fl::r Gat.a1]} { error "dac_unit: a length of $a um is under Gat.a1" }
+        }
+        foreach a [list $w $wc $ws] {
+            if {$a < 0.3} { error "dac_unit: a width of $a um is under 0.3 um" }
+        }
+        foreach {k v} [list nfc $nfc nfs $nfs] {
+            if {![string is integer -strict $v] || $v < 1} { error "dac_unit: $k must be an integer >= 1" }
+        }
+    }
+    set nf [fl::dac_unit_fingers $p]
+    if {$nf < [dict get $p srows]} { error "dac_unit: iu = [dict get $p iu] uA gives $nf source finger(s), under srows" }
+    if {($nf % [dict get $p srows]) != 0} { error "dac_unit: $nf source fingers do not fill [dict get $p srows] rows" }
+    if {[dict get $p name] eq ""} {
+        dict set p name [fl::dac_unit_name $p]
+    }
+    return $p
+}
+
+# Source fingers for the unit current at the shared density; the rounded
+# count must give the current within 1 %.
+proc fl::dac_unit_fingers {p} {
+    set exact [expr {[dict get $p iu] / ([dict get $p jsq] * [dict get $p w] / [dict get $p l])}]
+    set nf [expr {max(1, round($exact))}]
+    if {abs($nf / $exact - 1) > 0.01} {
+        error "dac_unit: iu = [dict get $p iu] uA needs $exact source fingers of [dict get $p w]/[dict get $p l] um, no whole count"
+    }
+    return $nf
+}
+
+proc fl::dac_unit_name {p} {
+    return [string map {. p} "dac_unit_[dict get $p iu]u"]
+}
+
+# One row of identical fingers on one gate net, the right half mirrored.
+proc fl::same_fingers {n gate a b} {
+    set out {}
+    for {set k 0} {$k < $n} {incr k} {
+        lappend out [expr {$k < $n / 2 ? [list $gate $a $b] : [list $gate $b $a]}]
+    }
+    return $out
+}
+
+proc fl::dac_unit {p build} {
+    set p [fl::dac_unit_check $p]
+    set name [dict get $p name]
+    load ${name}_h -silent
+    set nf [fl::dac_unit_fingers $p]
+    set gs [fl::finger pmos [dict get $p w] [dict get $p l]]
+    set gc [fl::finger pmos [dict get $p wc] [dict get $p lc]]
+    set gw [fl::finger pmos [dict get $p ws] [dict get $p ls]]
+    set rows {}
+    set per [expr {$nf / [dict get $p srows]}]
+    for {set r 0} {$r < [dict get $p srows]} {incr r} {
+        lappend rows [dict create g $gs fingers [fl::same_fingers $per VBP S X1] gates {VBP} chans {X1 S}]
+    }
+    lappend rows [dict create g $gc fingers [fl::same_fingers [dict get $p nfc] VBC X1 X2] \
+        gates {VBC} chans {X1 X2}]
+    set order [lindex [fl::cc_pattern [dict get $p nfs] 1] 0]
+    set n [string length $order]
+    set sw {}
+    for {set k 0} {$k < $n} {incr k} {
+        set a [expr {[string index $order $k] eq "A"}]
+        set gate [expr {$a ? "SWP" : "SWN"}]
+        set out [expr {$a ? "OUTP" : "OUTN"}]
+        lappend sw [expr {$k < $n / 2 ? [list $gate X2 $out] : [list $gate $out X2]}]
+    }
+    lappend rows [dict create g $gw fingers $sw gates {SWP SWN} chans {X2 OUTP OUTN}]
+    fl::finger_rows [dict create rows $rows ring ntap bulk {B 8} \
+        ports {{OUTP 1} {OUTN 2} {SWP 3} {SWN 4} {VBP 5} {VBC 6} {S 7}} labels {X1 X2}]
+    fl::write_cell $name $build
+    fl::dac_unit_spice $p $nf $build
+    return $name
+}
+
+proc fl::dac_unit_spice {p nf build} {
+    file mkdir $build/spice
+    set name [dict get $p name]
+    set f [open $build/spice/$name.spice w]
+    puts $f "* $name: current-steering DAC unit, [dict get $p iu] uA (pmos source, cascode, switch pair)"
+    puts $f "* Generated by magic/prim/dac_unit.tcl; dummy fingers are shorted to B and left out."
+    puts $f ".subckt $name OUTP OUTN SWP SWN VBP VBC S B"
+    puts $f "XMS X1 VBP S B sg13_lv_pmos w=[dict get $p w]u l=[dict get $p l]u ng=1 m=$nf"
+    puts $f "XMC X2 VBC X1 B sg13_lv_pmos w=[dict get $p wc]u l=[dict get $p lc]u ng=1 m=[dict get $p nfc]"
+    puts $f "XSP OUTP SWP X2 B sg13_lv_pmos w=[dict get $p ws]u l=[dict get $p ls]u ng=1 m=[dict get $p nfs]"
+    puts $f "XSN OUTN SWN X2 B sg13_lv_pmos w=[dict get $p ws]u l=[dict get $p ls]u ng=1 m=[dict get $p nfs]"
+    puts $f ".ends $name"
+    close $f
+}
