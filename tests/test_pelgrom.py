@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "analysis"))
 import pelgrom  # noqa: E402
 
-KIT = {"nmos": {"delvto_mm": 0.0039, "factuo_mm": 0.005}, "pmos": {"delvto_mm": 0.0022, "factuo_mm": 0.0033}}
+KIT = {"nmos": {"delvto_mm": 0.0039, "factuo_mm": 0.005, "dw_mm": 4e-9, "dl_mm": 2e-9},
+       "pmos": {"delvto_mm": 0.0022, "factuo_mm": 0.0033, "dw_mm": 4e-9, "dl_mm": 2e-9}}
 
 
 def test_reads_the_kits_coefficients():
@@ -65,22 +66,57 @@ def test_bad_size_fails():
 
 
 def monte_carlo(bench):
-    """The bench's rows at tt from `signoff sim` (30 fixed seeds), on the extracted cells."""
+    """The bench's rows at tt from `signoff sim` (the rows' fixed seeds), on the extracted cells,
+    and the figures its nominal tt run printed."""
     out = ROOT / "build" / "pelgrom" / bench
     run = subprocess.run(["signoff", "sim", "signoff/primitives.toml", bench, "--corner", "tt", "--out", str(out)],
                          cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert run.returncode == 0, run.stdout + run.stderr
     with open(out / "spec" / "values.csv") as handle:
-        return {row["row"]: float(row["value"]) for row in csv.DictReader(handle)}
+        rows = {row["row"]: float(row["value"]) for row in csv.DictReader(handle)}
+    printed = {}
+    for line in (out / "spec" / bench / "tt" / "run.log").read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            printed[words[0]] = words[2]
+    return rows, printed
 
 
 @pytest.mark.parametrize("bench,mos,side", [("pair_n", "nmos", "n"), ("pair_p", "pmos", "p")])
 def test_monte_carlo_agrees_with_pelgrom(bench, mos, side):
     # Both benches: 32 um / 1 um a side (8 fingers of 4 um x 1 um), 100 uA a side.
-    rows = monte_carlo(bench)
+    rows, _ = monte_carlo(bench)
     id_over_gm = 100e-6 / (rows[f"gm_{side}"] * 1e-3)
     hand = pelgrom.offset_sigma_mv(pelgrom.kit_coefficients()[mos], 4, 1, 8, id_over_gm)
     ratio = rows[f"offset_sigma_{side}"] / hand
     # 30 samples estimate a sigma within about +-13 % (one sigma); +-35 % still
     # catches a factor of 2 or a lost sqrt(2).
     assert 0.65 < ratio < 1.35, f"Monte Carlo {rows[f'offset_sigma_{side}']:.3f} mV against Pelgrom {hand:.3f} mV"
+
+
+def test_source_hand_number():
+    # DAC1 unit: 12 x 4/15 um at gm/Id 4.5921 /V, gds/Id 1.0167 /V, cascode 16 x 4/1 um:
+    # terms 1.4176e-7 + 1.5125e-8 + 8.333e-8 + 1.481e-9 + 7.817e-8 = 3.1987e-7 -> 0.05656 %
+    assert pelgrom.source_sigma_pct(KIT["pmos"], 4, 15, 12, 4.5921, 1.0167, 4, 1, 16) == pytest.approx(0.05656, abs=2e-5)
+
+
+def test_source_more_fingers_less_sigma_both_orders():
+    few = pelgrom.source_sigma_pct(KIT["pmos"], 4, 15, 6, 4.6, 1.0, 4, 1, 16)
+    many = pelgrom.source_sigma_pct(KIT["pmos"], 4, 15, 12, 4.6, 1.0, 4, 1, 16)
+    assert many < few and not few < many
+
+
+def test_source_bad_size_fails():
+    with pytest.raises(ValueError):
+        pelgrom.source_sigma_pct(KIT["pmos"], 4, 15, 12, 4.6, -1.0, 4, 1, 16)
+
+
+def test_dac1_monte_carlo_agrees_with_pelgrom():
+    # dac_unit_17p14u: 12 source fingers 4/15 um, 16 cascode fingers 4/1 um; gm/Id and gds/Id
+    # of the bench's reference source (same size and bias).  100 samples estimate a sigma
+    # within about +-7 % (one sigma); +-25 % still catches a factor of 2 or a lost sqrt(2).
+    rows, printed = monte_carlo("dac1")
+    hand = pelgrom.source_sigma_pct(pelgrom.kit_coefficients()["pmos"], 4, 15, 12,
+                                    float(printed["gmid_src"]), float(printed["gdsid_src"]), 4, 1, 16)
+    ratio = rows["dac1_unit_sigma"] / hand
+    assert 0.75 < ratio < 1.25, f"Monte Carlo {rows['dac1_unit_sigma']:.4f} % against Pelgrom {hand:.4f} %"

@@ -95,14 +95,14 @@ proc fl::finger_rows {p} {
         lappend senses $s
         incr r
     }
-    # Straps at the right of the longest row, one per net, in first-use order.
-    set xr 0.0
+    # Rows end at one x (the right dummy of the longest row), so the buses of
+    # a short row out to the straps stay short; one strap per net beyond it.
+    set xd1_max [tcl::mathfunc::max {*}[lmap f $frames {dict get $f xd1}]]
+    set act_max [tcl::mathfunc::max {*}[lmap row [dict get $p rows] {dict get [dict get $row g] act_hw}]]
     set xl 0.0
     set nets {}
     foreach row [dict get $p rows] f $frames {
-        set act [dict get [dict get $row g] act_hw]
-        set xr [expr {max($xr, [dict get $f xd1] + $act)}]
-        set xl [expr {min($xl, -$act)}]
+        set xl [expr {min($xl, $xd1_max - [dict get $f xd1] - [dict get [dict get $row g] act_hw])}]
         foreach net [concat [dict get $row gates] [dict get $row chans]] {
             if {$net ni $nets} { lappend nets $net }
         }
@@ -110,14 +110,15 @@ proc fl::finger_rows {p} {
     set strap [dict create]
     set i 0
     foreach net $nets {
-        dict set strap $net [expr {$xr + $gap + $i * $pb}]
+        dict set strap $net [expr {$xd1_max + $act_max + $gap + $i * $pb}]
         incr i
     }
     set xs_end [expr {[dict get $strap [lindex $nets end]] + $bw / 2.0}]
     set ring_in [list [expr {$xl - $gap}] [expr {$bottom - $gap}] [expr {$xs_end + $gap}] [expr {$top + $gap}]]
     set busy [dict create]
     foreach row [dict get $p rows] f $frames y0 $origins s $senses {
-        fl::draw_row $row $f $y0 $s $ring_in $strap
+        set x0 [expr {$xd1_max - [dict get $f xd1]}]
+        fl::draw_row $row $f $x0 $y0 $s $ring_in $strap
         foreach {net yl} [concat [dict get $f gb] [dict get $f cb]] {
             dict lappend busy $net [expr {$y0 + $s * $yl}]
         }
@@ -154,28 +155,34 @@ proc fl::finger_rows {p} {
     }
 }
 
-# One row: dummies tied to the ring, fingers with their strips and gate
+# One row from x0: dummies tied to the ring, fingers with their strips and gate
 # stubs down to their buses, the buses out to the straps.
-proc fl::draw_row {row f y0 s ring_in strap} {
+proc fl::draw_row {row f x0 y0 s ring_in strap} {
     set g [dict get $row g]
     dict with g {}
     set pitch [dict get $f pitch]
     set ext [dict get $f ext]
     set bw [fl::r wire]
-    foreach {x side} [list 0.0 left [dict get $f xd1] right] {
+    # The dummy's strips rise to a Metal1 bar over its gate contact, and the
+    # bar runs out to the ring: narrow lines only (a plate over a wide finger
+    # would need M1.f's 0.6 um to its neighbour).
+    set h [expr {[fl::r wire] / 2.0}]
+    foreach {x side} [list $x0 left [expr {$x0 + [dict get $f xd1]}] right] {
         fl::place $g $x $y0 [expr {$s < 0}]
-        set ya [expr {$y0 + $s * $sd_y0}]
-        set yb [expr {$y0 + $s * ($pc_y + $pc_hh)}]
+        set yp [expr {$y0 + $s * $pc_y}]
+        foreach xs [list [expr {$x - $sd_x}] [expr {$x + $sd_x}]] {
+            fl::rect metal1 [expr {$xs - $sd_hw}] [expr {$y0 + $s * $sd_y1}] [expr {$xs + $sd_hw}] $yp
+        }
         if {$side eq "left"} {
-            fl::rect metal1 [lindex $ring_in 0] $ya [expr {$x + $sd_x + $sd_hw}] $yb
+            fl::rect metal1 [lindex $ring_in 0] [expr {$yp - $h}] [expr {$x + $sd_x + $sd_hw}] [expr {$yp + $h}]
         } else {
-            fl::rect metal1 [expr {$x - $sd_x - $sd_hw}] $ya [lindex $ring_in 2] $yb
+            fl::rect metal1 [expr {$x - $sd_x - $sd_hw}] [expr {$yp - $h}] [lindex $ring_in 2] [expr {$yp + $h}]
         }
     }
     set k 1
     foreach finger [dict get $row fingers] {
         lassign $finger gnet nl nr
-        set x [expr {$k * $pitch}]
+        set x [expr {$x0 + $k * $pitch}]
         fl::place $g $x $y0 [expr {$s < 0}]
         foreach {xs net} [list [expr {$x - $sd_x}] $nl [expr {$x + $sd_x}] $nr] {
             set yb [expr {$y0 + $s * [dict get $f cb $net]}]
@@ -187,7 +194,7 @@ proc fl::draw_row {row f y0 s ring_in strap} {
         fl::via $x $yb 1 2
         incr k
     }
-    set x_first [expr {$pitch - $act_hw}]
+    set x_first [expr {$x0 + $pitch - $act_hw}]
     foreach {net yl} [concat [dict get $f gb] [dict get $f cb]] {
         set yb [expr {$y0 + $s * $yl}]
         fl::wire metal2 $x_first $yb [expr {[dict get $strap $net] + $bw / 2.0}] $yb $bw

@@ -17,7 +17,7 @@
 # Ports: OUTP OUTN SWP SWN VBP VBC S B; X1 and X2 are labelled, not ports.
 
 proc fl::dac_unit_defaults {} {
-    return [dict create iu 17.14 jsq 5.357 w 4 l 15 srows 2 wc 16 lc 0.5 nfc 2 \
+    return [dict create iu 17.14 jsq 5.357 w 4 l 15 srows 2 wc 4 lc 1 nfc 16 \
         ws 4 ls 0.13 nfs 2 name ""]
 }
 

@@ -20,8 +20,8 @@ namespace eval fl {
         [list mirror_cas {type pmos w 2 l 2 wc 4 lc 1 ratio 1}] \
         [list mirror_cas {type pmos w 2 l 2 wc 4 lc 1 ratio 2}] \
         [list mirror_cas {type pmos w 2 l 2 wc 4 lc 1 ratio 4}] \
-        [list dac_unit {iu 17.14 w 4 l 15 srows 2 wc 16 lc 0.5 nfc 2 ws 4 ls 0.13 nfs 2}] \
-        [list dac_unit {iu 8.57 w 2 l 5 srows 2 wc 8 lc 0.5 nfc 2 ws 2 ls 0.13 nfs 2}] \
-        [list dac_unit {iu 4.29 w 2 l 5 srows 1 wc 4 lc 0.5 nfc 2 ws 2 ls 0.13 nfs 2}] \
+        [list dac_unit {iu 17.14 w 4 l 15 srows 2 wc 4 lc 1 nfc 16 ws 4 ls 0.13 nfs 2}] \
+        [list dac_unit {iu 8.57 w 2 l 5 srows 2 wc 4 lc 1 nfc 8 ws 2 ls 0.13 nfs 2}] \
+        [list dac_unit {iu 4.29 w 2 l 5 srows 1 wc 4 lc 1 nfc 4 ws 2 ls 0.13 nfs 2}] \
     ]
 }
