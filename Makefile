@@ -15,7 +15,7 @@ gen:
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) magic/gen.tcl </dev/null
 
 check-layout: gen
-	$(PY) checks/layout_check.py build/gds/diffpair_cc_*.gds
+	$(PY) checks/layout_check.py build/gds/*.gds
 
 unit: gen
 	$(PY) -m pytest -q tests

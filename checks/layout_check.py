@@ -1,11 +1,23 @@
 #!/usr/bin/env python3
-"""Layout check of common-centroid differential pairs (GDS, IHP SG13G2).
+"""Layout check of the finger-row primitives (GDS, IHP SG13G2).
 
     python3 checks/layout_check.py GDS [GDS ...]
 
 One line per file: CELL: PASS, or CELL: FAIL: <message>[; <message> ...].
 Exit 0 all pass, 1 any cell fails, 2 any file cannot be checked (missing,
-unreadable, garbled, no G1/G2 labels, no gates).
+unreadable, garbled, unknown cell prefix, no side label, no gates, or a
+ring but no B label).  With no net B the dummy rule cannot run: the cell
+fails and its message says so.
+
+Rule set by the top cell's name prefix:
+  diffpair_cc_  sides: gate on G1 / G2; equal gate area
+  mirror_cas_   sides: a source/drain on XR (reference) / XO (output); any area ratio
+  dac_unit_     sides: gate on SWP / SWN, in the switch row only; equal gate area
+Every cell: a closed, strapped guard ring of the tap type its gates need
+(pSD gates: ntap in NWell without pSD; others: ptap in pSD, out of NWell);
+every row starts and ends with a dummy (gate on net B) and holds no other;
+in every sided row each other finger has one side, the side centroids
+coincide in x per row and in x and y over the cell.
 """
 import os
 import sys
@@ -13,11 +25,13 @@ import sys
 import klayout.db as db
 
 # Limits, um.
-CENTROID_TOL_UM = 0.01     # G1/G2 centroid match, whole cell (x, y) and per row (x)
+CENTROID_TOL_UM = 0.01     # side centroid match, whole cell (x, y) and per row (x)
 FLOAT_EPS_UM = 1e-9        # float noise, not a tolerance
 
 # GDS layers (layer, datatype) written by Magic for IHP SG13G2.
 ACTIV = (1, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
@@ -27,9 +41,8 @@ METAL2 = (10, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
 METAL3_TEXT = (30, 25)
-# GatPoly up to Metal3: enough to tell a gate's net (diffusion left out).
-GATE_STACK = (GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3)
-GATE_NETS = ("G1", "G2")
+METALS = (METAL1, VIA1, METAL2, VIA2, METAL3)
+RING_NET = "B"
 
 
 class Unusable(Exception):
@@ -78,6 +91,52 @@ class Cell:
         return f"{round(self.um(dbu_value), 4) + 0.0:.4f}"
 
 
+# ---- rule sets ----------------------------------------------------------------
+
+def by_gate(a, b):
+    """Side from the gate net: a, b, 'short' (both) or None."""
+    def side(f):
+        return pick(f["gate"], a, b)
+    return side
+
+
+def by_diffusion(a, b):
+    """Side from the source/drain nets: a finger touching a, b, both or none."""
+    def side(f):
+        return pick(set().union(*f["sd"]) if f["sd"] else set(), a, b)
+    return side
+
+
+def pick(names, a, b):
+    hit = [n for n in (a, b) if n in names]
+    if len(hit) == 2:
+        return "short"
+    return hit[0] if hit else None
+
+
+class Rules:
+    def __init__(self, a, b, side, equal_area, every_row):
+        self.a, self.b = a, b
+        self.side = side
+        self.equal_area = equal_area
+        self.every_row = every_row  # False: only rows with a side finger are sided
+
+
+RULES = {
+    "diffpair_cc_": Rules("G1", "G2", by_gate("G1", "G2"), True, True),
+    "mirror_cas_": Rules("XR", "XO", by_diffusion("XR", "XO"), False, True),
+    "dac_unit_": Rules("SWP", "SWN", by_gate("SWP", "SWN"), True, False),
+}
+
+
+def rules_for(name):
+    for prefix, rules in RULES.items():
+        if name.startswith(prefix):
+            return rules
+    raise Unusable(f"unknown cell kind '{name}': no rules for it "
+                   f"(prefixes {', '.join(RULES)})")
+
+
 # ---- geometry -------------------------------------------------------------
 
 def gates_of(cell):
@@ -88,6 +147,11 @@ def gates_of(cell):
 def tap_of(cell):
     """Tap diffusion: Activ polygons that touch no GatPoly."""
     return cell.region(ACTIV).not_interacting(cell.region(GATPOLY))
+
+
+def diffusion_of(cell):
+    """Source/drain (and tap) diffusion: Activ not under GatPoly."""
+    return cell.region(ACTIV) - cell.region(GATPOLY)
 
 
 def moment(poly):
@@ -125,7 +189,7 @@ def inner_point(poly):
         return c
     for t in db.Region(poly).decompose_trapezoids_to_region().each():
         return t.bbox().center()
-    raise Unusable("empty gate polygon")
+    raise Unusable("empty polygon")
 
 
 def hole_regions(poly):
@@ -135,57 +199,80 @@ def hole_regions(poly):
 
 # ---- nets -----------------------------------------------------------------
 
-def gate_net_prober(cell):
-    """A function gate polygon -> set of label names on its GatPoly net."""
+def net_prober(cell):
+    """Functions gate polygon -> label set and diffusion polygon -> label set,
+    and the set of every net name.
+
+    Connectivity: diffusion (Activ not under GatPoly) and GatPoly through Cont
+    to Metal1, then up to Metal3; labels on Metal1 and Metal3 name the nets.
+    """
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(cell.layout, cell.top, []))
-    layers = []
-    for ld in GATE_STACK:
+
+    def layer(ld):
         i = cell.index(ld)
         if i is None:
             i = cell.layout.layer(*ld)  # absent layer: empty, still connected
-        layers.append(l2n.make_layer(i, f"l{ld[0]}_{ld[1]}"))
-    for lay in layers:
+        return l2n.make_layer(i, f"l{ld[0]}_{ld[1]}")
+    activ, poly, cont = layer(ACTIV), layer(GATPOLY), layer(CONT)
+    sd = activ - poly
+    l2n.register(sd, "sd")
+    metals = [layer(ld) for ld in METALS]
+    for lay in [sd, poly, cont] + metals:
         l2n.connect(lay)
-    for a, b in zip(layers, layers[1:]):
+    l2n.connect(sd, cont)
+    l2n.connect(poly, cont)
+    l2n.connect(cont, metals[0])
+    for a, b in zip(metals, metals[1:]):
         l2n.connect(a, b)
-    for ld, metal in ((METAL1_TEXT, layers[2]), (METAL3_TEXT, layers[6])):
+    for ld, metal in ((METAL1_TEXT, metals[0]), (METAL3_TEXT, metals[-1])):
         i = cell.index(ld)
         if i is not None:
             l2n.connect(metal, l2n.make_text_layer(i, f"t{ld[0]}_{ld[1]}"))
     l2n.extract_netlist()
-    poly = layers[0]
 
-    def names(gate):
-        net = l2n.probe_net(poly, inner_point(gate))
-        if net is None or not net.name:
-            return set()
-        return set(net.name.split(","))
-    return names
+    def names_on(lay):
+        def names(p):
+            net = l2n.probe_net(lay, inner_point(p))
+            if net is None or not net.name:
+                return set()
+            return set(net.name.split(","))
+        return names
+    named = {n for c in l2n.netlist().each_circuit() for net in c.each_net()
+             if net.name for n in net.name.split(",")}
+    return names_on(poly), names_on(sd), named
 
 
-def gate_side(names):
-    """'G1', 'G2', None (dummy) or 'short' (G1 and G2 on one net)."""
-    hit = [n for n in GATE_NETS if n in names]
-    if len(hit) == 2:
-        return "short"
-    return hit[0] if hit else None
+def fingers_of(cell, gates):
+    """Each gate as a finger (polygon, gate net names, its diffusions' net
+    names), and the set of every net name."""
+    gate_names, sd_names, named = net_prober(cell)
+    sd = diffusion_of(cell)
+    out = []
+    for p in gates.each():
+        pieces = sd.interacting(db.Region(p))
+        out.append({"poly": p, "gate": gate_names(p),
+                    "sd": [sd_names(q) for q in pieces.each()]})
+    return out, named
+
+
+def is_dummy(finger):
+    return RING_NET in finger["gate"]
 
 
 # ---- rows -----------------------------------------------------------------
 
-def rows_of(gates):
-    """Gates grouped by overlapping y span, top row first, each left to right."""
-    polys = sorted(gates.each(), key=lambda p: -p.bbox().top)
+def rows_of(fingers):
+    """Fingers grouped by overlapping y span, top row first, each left to right."""
     rows = []
-    for p in polys:
-        b = p.bbox()
+    for f in sorted(fingers, key=lambda f: -f["poly"].bbox().top):
+        b = f["poly"].bbox()
         if rows and b.top > rows[-1]["bottom"]:
-            rows[-1]["gates"].append(p)
+            rows[-1]["fingers"].append(f)
             rows[-1]["bottom"] = min(rows[-1]["bottom"], b.bottom)
         else:
-            rows.append({"top": b.top, "bottom": b.bottom, "gates": [p]})
+            rows.append({"top": b.top, "bottom": b.bottom, "fingers": [f]})
     for r in rows:
-        r["gates"].sort(key=lambda p: p.bbox().center().x)
+        r["fingers"].sort(key=lambda f: f["poly"].bbox().center().x)
     return rows
 
 
@@ -193,16 +280,56 @@ def row_label(cell, i, row):
     return f"row {i + 1} (y {cell.um(row['bottom']):.3f}..{cell.um(row['top']):.3f} um)"
 
 
-def with_sides(rows, names):
-    """Each row's gates as (polygon, side) pairs, side as gate_side gives."""
-    return [dict(r, gates=[(p, gate_side(names(p))) for p in r["gates"]]) for r in rows]
+def x_of(cell, finger):
+    return f"{cell.um(finger['poly'].bbox().center().x):.3f}"
 
 
-def of_side(gates, which):
-    return [p for p, s in gates if s == which]
+def with_sides(rows, rules):
+    """Each finger gets 'side' (rules.side, None for dummies); rows get 'sided'."""
+    for r in rows:
+        for f in r["fingers"]:
+            f["side"] = None if is_dummy(f) else rules.side(f)
+        r["sided"] = rules.every_row or any(f["side"] for f in r["fingers"])
+    return rows
+
+
+def of_side(fingers, which):
+    return [f["poly"] for f in fingers if f["side"] == which]
 
 
 # ---- checks: each returns a list of defect messages ------------------------
+
+def gate_kind(cell, gates):
+    """'pmos' (gates in pSD), 'nmos' (none in pSD) or 'mixed'."""
+    psd = cell.region(PSD)
+    if (gates & psd).is_empty():
+        return "nmos"
+    if (gates - psd).is_empty():
+        return "pmos"
+    return "mixed"
+
+
+def tap_kind(cell, tap):
+    """'ptap' (all pSD, no NWell), 'ntap' (all NWell, no pSD) or 'mixed'."""
+    psd, nwell = cell.region(PSD), cell.region(NWELL)
+    if (tap - psd).is_empty() and (tap & nwell).is_empty():
+        return "ptap"
+    if (tap - nwell).is_empty() and (tap & psd).is_empty():
+        return "ntap"
+    return "mixed"
+
+
+def check_tap_type(cell, gates, tap):
+    # The implant, not the well, tells the gates' type: an ntap ring paints
+    # NWell over nmos gates too, and a ptap ring leaves pmos gates without one.
+    need = {"nmos": "ptap", "pmos": "ntap"}.get(gate_kind(cell, gates))
+    have = tap_kind(cell, tap)
+    if need is None:
+        return ["guard ring wrong tap type: gates both in and out of pSD"]
+    if have != need:
+        return [f"guard ring wrong tap type: {have} around {gate_kind(cell, gates)} gates"]
+    return []
+
 
 def check_guard_ring(cell, gates):
     tap = tap_of(cell)
@@ -213,6 +340,7 @@ def check_guard_ring(cell, gates):
               if p.holes() > 0 and (gates - hole_regions(p)).is_empty()]
     if not closed:
         out.append("guard ring open")
+    out += check_tap_type(cell, gates, tap)
     bare = tap - cell.region(METAL1)
     no_cont = tap.not_interacting(cell.region(CONT))
     if not bare.is_empty():
@@ -226,15 +354,33 @@ def check_guard_ring(cell, gates):
 def check_dummies(cell, rows):
     out = []
     for i, row in enumerate(rows):
-        g = row["gates"]
+        f = row["fingers"]
         label = row_label(cell, i, row)
-        for end, (_, side) in (("left", g[0]), ("right", g[-1])):
-            if side is not None:
+        for end, finger in (("left", f[0]), ("right", f[-1])):
+            if is_dummy(finger):
+                continue
+            if finger["gate"]:
                 out.append(f"dummy finger missing: {label} {end}")
-        for p, side in g[1:-1]:
-            if side is None:
-                x = cell.um(p.bbox().center().x)
-                out.append(f"dummy finger inside {label} at x {x:.3f} um")
+            else:  # an end finger tied to no labelled net: its tie to B is broken
+                out.append(f"dummy finger off net {RING_NET}: {label} {end} "
+                           f"(gate on no labelled net)")
+        for finger in f[1:-1]:
+            if is_dummy(finger):
+                out.append(f"dummy finger inside {label} at x {x_of(cell, finger)} um")
+    return out
+
+
+def check_sides(cell, rows):
+    """Every inner finger of a sided row has a side (shorts: check_centroid)."""
+    out = []
+    for i, row in enumerate(rows):
+        if not row["sided"]:
+            continue
+        for f in row["fingers"][1:-1]:
+            if not is_dummy(f) and f["side"] is None:
+                gate = ",".join(sorted(f["gate"])) or "no net"
+                out.append(f"finger on no side: {row_label(cell, i, row)} "
+                           f"at x {x_of(cell, f)} um (gate {gate})")
     return out
 
 
@@ -242,52 +388,67 @@ def off(cell, a, b):
     return abs(cell.um(a - b)) > CENTROID_TOL_UM + FLOAT_EPS_UM
 
 
-def check_centroid(cell, rows):
+def check_centroid(cell, rows, rules):
+    a, b = rules.a, rules.b
     out = []
-    every = [pair for r in rows for pair in r["gates"]]
+    every = [f for r in rows if r["sided"] for f in r["fingers"]]
     shorts = of_side(every, "short")
     if shorts:
-        out.append(f"centroid broken: G1 and G2 shorted on {len(shorts)} gate(s)")
-    g1, g2 = of_side(every, "G1"), of_side(every, "G2")
-    if len(g1) != len(g2):
-        out.append(f"centroid broken: {len(g1)} G1 gates vs {len(g2)} G2 gates")
-    a1, x1, y1 = centroid(g1)
-    a2, x2, y2 = centroid(g2)
-    if a1 != a2:
-        out.append(f"centroid broken: gate area G1 {cell.um(cell.um(a1)):.4f} um2 "
-                   f"vs G2 {cell.um(cell.um(a2)):.4f} um2")
-    if x1 is None or x2 is None:
-        out.append(f"centroid broken: no {'G1' if x1 is None else 'G2'} gate")
+        out.append(f"centroid broken: {a} and {b} shorted on {len(shorts)} gate(s)")
+    fa, fb = of_side(every, a), of_side(every, b)
+    area_a, xa, ya = centroid(fa)
+    area_b, xb, yb = centroid(fb)
+    if rules.equal_area:
+        if len(fa) != len(fb):
+            out.append(f"centroid broken: {len(fa)} {a} gates vs {len(fb)} {b} gates")
+        if area_a != area_b:
+            out.append(f"centroid broken: gate area {a} {cell.um(cell.um(area_a)):.4f} um2 "
+                       f"vs {b} {cell.um(cell.um(area_b)):.4f} um2")
+    if xa is None or xb is None:
+        out.append(f"centroid broken: no {a if xa is None else b} gate")
         return out
-    if off(cell, x1, x2) or off(cell, y1, y2):
-        out.append(f"centroid broken: G1 - G2 dx {cell.um4(x1 - x2)} um, "
-                   f"dy {cell.um4(y1 - y2)} um")
+    if off(cell, xa, xb) or off(cell, ya, yb):
+        out.append(f"centroid broken: {a} - {b} dx {cell.um4(xa - xb)} um, "
+                   f"dy {cell.um4(ya - yb)} um")
     for i, row in enumerate(rows):
-        _, rx1, _ = centroid(of_side(row["gates"], "G1"))
-        _, rx2, _ = centroid(of_side(row["gates"], "G2"))
-        if rx1 is None and rx2 is None:
+        if not row["sided"]:
             continue
-        if rx1 is None or rx2 is None:
+        _, rxa, _ = centroid(of_side(row["fingers"], a))
+        _, rxb, _ = centroid(of_side(row["fingers"], b))
+        if rxa is None and rxb is None:
+            continue
+        if rxa is None or rxb is None:
             out.append(f"centroid broken: {row_label(cell, i, row)} has one side only")
-        elif off(cell, rx1, rx2):
-            out.append(f"centroid broken: {row_label(cell, i, row)} G1 - G2 "
-                       f"dx {cell.um4(rx1 - rx2)} um")
+        elif off(cell, rxa, rxb):
+            out.append(f"centroid broken: {row_label(cell, i, row)} {a} - {b} "
+                       f"dx {cell.um4(rxa - rxb)} um")
     return out
 
 
 def check_cell(path):
     """(cell name, list of defects); raises Unusable if undecidable."""
     cell = Cell(path)
+    rules = rules_for(cell.name)
     labels = set(cell.texts(METAL1_TEXT)) | set(cell.texts(METAL3_TEXT))
-    missing = [n for n in GATE_NETS if n not in labels]
+    missing = [n for n in (rules.a, rules.b) if n not in labels]
     if missing:
         raise Unusable(f"no {'/'.join(missing)} label")
     gates = gates_of(cell)
     if gates.is_empty():
         raise Unusable("no gates (GatPoly over Activ)")
-    rows = with_sides(rows_of(gates), gate_net_prober(cell))
-    return cell.name, (check_guard_ring(cell, gates) + check_dummies(cell, rows)
-                       + check_centroid(cell, rows))
+    ring = check_guard_ring(cell, gates)
+    fingers, named = fingers_of(cell, gates)
+    rows = with_sides(rows_of(fingers), rules)
+    # Without a net B the dummy rule cannot run: the cell says why, or cannot be checked.
+    if RING_NET in named:
+        dummies = check_dummies(cell, rows)
+    elif RING_NET in labels:
+        dummies = [f"dummy fingers not checked: label {RING_NET} is on no net"]
+    elif ring == ["guard ring missing"]:
+        ring, dummies = [f"guard ring missing (no net {RING_NET}: dummies not checked)"], []
+    else:
+        raise Unusable(f"no {RING_NET} label: dummies cannot be told")
+    return cell.name, ring + dummies + check_sides(cell, rows) + check_centroid(cell, rows, rules)
 
 
 def main(argv):

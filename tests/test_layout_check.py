@@ -19,8 +19,13 @@ CHECK = REPO / "checks" / "layout_check.py"
 FAULTS = REPO / "tests" / "faults"
 SWEEP = ["diffpair_cc_n_w2_l0p5_nf4", "diffpair_cc_n_w4_l1_nf8", "diffpair_cc_n_w8_l2_nf8",
          "diffpair_cc_p_w2_l0p5_nf4", "diffpair_cc_p_w4_l1_nf8", "diffpair_cc_p_w8_l2_nf8"]
+MIRRORS = ["mirror_cas_n_w1_l4_r1", "mirror_cas_n_w1_l4_r2", "mirror_cas_n_w1_l4_r4",
+           "mirror_cas_p_w2_l2_r1", "mirror_cas_p_w2_l2_r2", "mirror_cas_p_w2_l2_r4"]
+DACS = ["dac_unit_17p14u", "dac_unit_8p57u", "dac_unit_4p29u"]
 ONE_ROW = "type nmos w 2 l 0.5 nf 4 rows 1"   # ABBAABBA
 TWO_ROWS = "type nmos w 4 l 1 nf 8 rows 2"    # ABBAABBA over BAABBAAB
+MIRROR_1_2 = "type nmos w 1 l 4 wc 2 lc 1 ratio 2"   # BABBAB in both rows
+DAC = "iu 4.29 w 2 l 5 srows 1 wc 4 lc 0.5 nfc 2 ws 2 ls 0.13 nfs 2"  # switch row ABBA
 GATPOLY, ACTIV, CONT = (5, 0), (1, 0), (6, 0)
 
 BUG_HEAD = "# Deliberate test bug (tests/test_layout_check.py): {what}\n"
@@ -62,28 +67,65 @@ GAP = """box values [fl::snap [expr {$xm - 0.5}]]um [fl::snap $y1]um \\
 RING = "box values {*}[lmap v $outer {string cat $v um}]"
 
 
+# The ring drawn as the other tap kind (ptap <-> ntap) than the cell asks for.
+SWAP_TAP = """
+rename fl::guard_ring fl::guard_ring_real
+proc fl::guard_ring {p} {
+    dict set p kind [expr {[dict get $p kind] eq "ptap" ? "ntap" : "ptap"}]
+    return [fl::guard_ring_real $p]
+}
+"""
+
+
 def pattern(rows):
     return "proc fl::cc_pattern {nf rows} { return {%s} }" % " ".join(rows)
 
 
-# name: (what the bug does, cell parameters, Tcl redefinition)
+def ratio_pattern(order):
+    return "proc fl::ratio_pattern {n} { return %s }" % order
+
+
+DIFFPAIR, MIRROR, DAC_UNIT = "diffpair_cc", "mirror_cas", "dac_unit"
+
+# name: (what the bug does, primitive, cell parameters, Tcl redefinition)
 BUGS = {
-    "ring_removed": ("no guard ring", ONE_ROW, "proc fl::guard_ring {p} { return {} }"),
-    "ring_opened": ("1 um gap cut in the ring's top side", ONE_ROW, EDIT_RING % (GAP, "erase")),
-    "ring_bare": ("ring Metal1 cut for 1 um on the top side", ONE_ROW,
+    "ring_removed": ("no guard ring", DIFFPAIR, ONE_ROW, "proc fl::guard_ring {p} { return {} }"),
+    "ring_opened": ("1 um gap cut in the ring's top side", DIFFPAIR, ONE_ROW,
+                    EDIT_RING % (GAP, "erase")),
+    "ring_bare": ("ring Metal1 cut for 1 um on the top side", DIFFPAIR, ONE_ROW,
                   EDIT_RING % (GAP, "erase metal1")),
-    "ring_no_cont": ("ring contacts erased", ONE_ROW, EDIT_RING % (RING, "erase psc")),
-    "left_dummy_removed": ("no left dummy", TWO_ROWS, DROP_DUMMY % "0"),
-    "right_dummy_removed": ("no right dummy", TWO_ROWS, DROP_DUMMY % "end"),
-    "abab": ("ABAB in every row", TWO_ROWS, pattern(["ABABABAB", "ABABABAB"])),
-    "split_rows": ("all A in the top row, all B in the bottom row", TWO_ROWS,
+    "ring_no_cont": ("ring contacts erased", DIFFPAIR, ONE_ROW, EDIT_RING % (RING, "erase psc")),
+    "left_dummy_removed": ("no left dummy", DIFFPAIR, TWO_ROWS, DROP_DUMMY % "0"),
+    "right_dummy_removed": ("no right dummy", DIFFPAIR, TWO_ROWS, DROP_DUMMY % "end"),
+    "abab": ("ABAB in every row", DIFFPAIR, TWO_ROWS, pattern(["ABABABAB", "ABABABAB"])),
+    "split_rows": ("all A in the top row, all B in the bottom row", DIFFPAIR, TWO_ROWS,
                    pattern(["AAAAAAAA", "BBBBBBBB"])),
-    "a_left": ("A heavier left", ONE_ROW, pattern(["AAAABBBB"])),
-    "a_right": ("A heavier right", ONE_ROW, pattern(["BBBBAAAA"])),
+    "a_left": ("A heavier left", DIFFPAIR, ONE_ROW, pattern(["AAAABBBB"])),
+    "a_right": ("A heavier right", DIFFPAIR, ONE_ROW, pattern(["BBBBAAAA"])),
     # Rows balanced in x, 8 A and 8 B in all, but A mostly in one row.
-    "a_top": ("A heavier in the top row", TWO_ROWS, pattern(["ABAAAABA", "BABBBBAB"])),
-    "a_bottom": ("A heavier in the bottom row", TWO_ROWS, pattern(["BABBBBAB", "ABAAAABA"])),
+    "a_top": ("A heavier in the top row", DIFFPAIR, TWO_ROWS, pattern(["ABAAAABA", "BABBBBAB"])),
+    "a_bottom": ("A heavier in the bottom row", DIFFPAIR, TWO_ROWS,
+                 pattern(["BABBBBAB", "ABAAAABA"])),
+    # 1:2 mirror, A = reference: both reference fingers at one end of each row.
+    "ref_left": ("reference fingers both at the left", MIRROR, MIRROR_1_2, ratio_pattern("AABBBB")),
+    "ref_right": ("reference fingers both at the right", MIRROR, MIRROR_1_2,
+                  ratio_pattern("BBBBAA")),
+    "mirror_left_dummy_removed": ("no left dummy", MIRROR, MIRROR_1_2, DROP_DUMMY % "0"),
+    "mirror_right_dummy_removed": ("no right dummy", MIRROR, MIRROR_1_2, DROP_DUMMY % "end"),
+    "ntap_on_nmos": ("ntap ring around an nmos mirror", MIRROR, MIRROR_1_2, SWAP_TAP),
+    "swp_swn": ("switch row ABAB", DAC_UNIT, DAC, pattern(["ABAB"])),
+    "swn_swp": ("switch row BABA", DAC_UNIT, DAC, pattern(["BABA"])),
+    "ptap_on_pmos": ("ptap ring around a pmos DAC unit", DAC_UNIT, DAC, SWAP_TAP),
 }
+
+
+def bug_cell(bug):
+    """The defect cell's name: its primitive's prefix picks the check's rules."""
+    return f"{BUGS[bug][1]}_bug_{bug}"
+
+
+def bug_gds(built, bug):
+    return built / f"{bug_cell(bug)}.gds"
 
 
 def magic_cmd(script):
@@ -106,12 +148,12 @@ def gen_pieces(magic_dir):
     return m.group(1).split()
 
 
-def bug_script(magic_dir, name, what, params, tcl, build):
+def bug_script(magic_dir, name, what, kind, params, tcl, build):
     return (BUG_HEAD.format(what=what)
             + f"set here {{{magic_dir}}}\n"
             + f"foreach f {{{' '.join(gen_pieces(magic_dir))}}} {{ source $here/$f }}\n"
             + tcl + "\n"
-            + f"if {{[catch {{fl::diffpair_cc {{{params} name {name}}} {{{build}}}}} err]}} {{\n"
+            + f"if {{[catch {{fl::{kind} {{{params} name {name}}} {{{build}}}}} err]}} {{\n"
             + "    puts stderr \"bug build: $err\"\n    exit 1\n}\nquit -noprompt\n")
 
 
@@ -151,13 +193,13 @@ def built(tmp_path_factory):
     env = dict(os.environ, FL_BUILD=str(build))
     env.pop("FL_CELLS", None)
     jobs = [(magic_cmd(REPO / "magic" / "gen.tcl"), env)]
-    for name, (what, params, tcl) in BUGS.items():
-        script = tmp / f"bug_{name}.tcl"
-        script.write_text(bug_script(REPO / "magic", name, what, params, tcl, build))
+    for bug, (what, kind, params, tcl) in BUGS.items():
+        script = tmp / f"bug_{bug}.tcl"
+        script.write_text(bug_script(REPO / "magic", bug_cell(bug), what, kind, params, tcl, build))
         jobs.append((magic_cmd(script), os.environ.copy()))
     run_all(jobs, tmp)
     gds = build / "gds"
-    for name in SWEEP + list(BUGS):
+    for name in SWEEP + MIRRORS + DACS + [bug_cell(b) for b in BUGS]:
         if not (gds / f"{name}.gds").is_file():
             pytest.fail(f"Magic wrote no {name}.gds")
     return gds
@@ -181,12 +223,12 @@ def first_gate(ly, top, k=1):
     return db.Region(row[k])
 
 
-def shift_piece(layer, dx, dy):
-    """Edit: move the layer's piece under the first gate by (dx, dy) dbu."""
+def shift_piece(layer, dx, dy, k=1):
+    """Edit: move the layer's piece under the top row's k-th gate by (dx, dy) dbu."""
     def edit(ly, top):
         li = ly.find_layer(*layer)
         r = db.Region(top.begin_shapes_rec(li)).merged()
-        piece = r.interacting(first_gate(ly, top))
+        piece = r.interacting(first_gate(ly, top, k))
         assert piece.count() == 1
         moved = (r - piece) + piece.moved(dx, dy)
         top.shapes(li).clear()
@@ -219,6 +261,36 @@ def float_first_gate(ly, top):
     top.shapes(ly.find_layer(*CONT)).insert(keep)
 
 
+def tie_first_gate_to_dummy(ly, top):
+    """Edit: float the first gate, then join its poly to the left dummy's poly
+    (net B) by a 0.1 um GatPoly bar along the top of the gate contact pads,
+    above the diffusion: the first finger becomes an inner dummy."""
+    float_first_gate(ly, top)
+    poly = db.Region(top.begin_shapes_rec(ly.find_layer(*GATPOLY))).merged()
+    dummy = poly.interacting(first_gate(ly, top, 0)).bbox()
+    first = poly.interacting(first_gate(ly, top, 1)).bbox()
+    y = min(dummy.top, first.top)
+    top.shapes(ly.find_layer(*GATPOLY)).insert(
+        db.Box(dummy.center().x, y - 100, first.center().x, y))
+
+
+def move_text(layer, dx, dy):
+    """Edit: move every text of the layer by (dx, dy) dbu."""
+    def edit(ly, top):
+        shapes = top.shapes(ly.find_layer(*layer))
+        texts = [s.text.moved(dx, dy) for s in shapes.each() if s.is_text()]
+        shapes.clear()
+        for t in texts:
+            shapes.insert(t)
+    return edit
+
+
+def rename_top(name):
+    def edit(ly, top):
+        top.name = name
+    return edit
+
+
 def short_g1_g2(ly, top):
     """Edit: a Metal3 box over the G1 and G2 labels, joining the two nets."""
     it = top.begin_shapes_rec(ly.find_layer(30, 25))
@@ -234,7 +306,7 @@ def clear_layer(layer):
 
 # ---- the sweep --------------------------------------------------------------
 
-@pytest.mark.parametrize("cell", SWEEP)
+@pytest.mark.parametrize("cell", SWEEP + MIRRORS + DACS)
 def test_sweep_cell_passes(built, cell):
     rc, out = run_check(built / f"{cell}.gds")
     assert (rc, out.strip()) == (0, f"{cell}: PASS")
@@ -243,21 +315,34 @@ def test_sweep_cell_passes(built, cell):
 # ---- defects built by Magic ------------------------------------------------
 
 @pytest.mark.parametrize("bug, expected", [
-    ("ring_removed", ["guard ring missing"]),
+    # No ring, no net B: the dummy rule cannot run and the message says so.
+    ("ring_removed", ["guard ring missing (no net B: dummies not checked)"]),
     ("ring_opened", ["guard ring open"]),
     ("ring_bare", ["guard ring not strapped: 0.3600 um2 of tap without Metal1"]),
-    # Magic takes the contact strip's diffusion with the contacts: two bare loops stay.
-    ("ring_no_cont", ["guard ring not strapped: 2 tap piece(s) without Cont"]),
+    # Magic takes the contact strip's diffusion and Metal1 with the contacts: two
+    # bare loops stay; the B label sits on the outer one, the dummies' ties on
+    # the inner one.
+    ("ring_no_cont", ["guard ring not strapped: 2 tap piece(s) without Cont",
+                      "dummy finger off net B: row 1 (y -1.095..0.905 um) left "
+                      "(gate on no labelled net)",
+                      "dummy finger off net B: row 1 (y -1.095..0.905 um) right "
+                      "(gate on no labelled net)"]),
+    # Both swaps: the well alone cannot tell them (an ntap ring paints NWell over
+    # the nmos fingers, a ptap ring leaves the pmos fingers without one).
+    ("ntap_on_nmos", ["guard ring wrong tap type: ntap around nmos gates"]),
+    ("ptap_on_pmos", ["guard ring wrong tap type: ptap around pmos gates"]),
 ])
 def test_ring_defect_fails(built, bug, expected):
-    rc, out = run_check(built / f"{bug}.gds")
+    rc, out = run_check(bug_gds(built, bug))
     assert rc == 1 and messages(out) == expected, out
 
 
 @pytest.mark.parametrize("bug, end", [("left_dummy_removed", "left"),
-                                      ("right_dummy_removed", "right")])
+                                      ("right_dummy_removed", "right"),
+                                      ("mirror_left_dummy_removed", "left"),
+                                      ("mirror_right_dummy_removed", "right")])
 def test_dummy_removed_fails_in_each_row(built, bug, end):
-    rc, out = run_check(built / f"{bug}.gds")
+    rc, out = run_check(bug_gds(built, bug))
     msgs = messages(out)
     assert rc == 1 and len(msgs) == 2, out
     for row, m in zip(("row 1", "row 2"), msgs):
@@ -265,10 +350,19 @@ def test_dummy_removed_fails_in_each_row(built, bug, end):
 
 
 def test_dummy_inside_row_fails(built, tmp_path):
-    gds = edited(built / f"{SWEEP[0]}.gds", tmp_path / "inner.gds", float_first_gate)
+    gds = edited(built / f"{SWEEP[0]}.gds", tmp_path / "inner.gds", tie_first_gate_to_dummy)
     rc, out = run_check(gds)
     msgs = messages(out)
     assert rc == 1 and msgs[0].startswith("dummy finger inside row 1 "), out
+    assert "centroid broken: 3 G1 gates vs 4 G2 gates" in msgs, out
+
+
+def test_floating_gate_fails(built, tmp_path):
+    gds = edited(built / f"{SWEEP[0]}.gds", tmp_path / "float.gds", float_first_gate)
+    rc, out = run_check(gds)
+    msgs = messages(out)
+    assert rc == 1 and msgs[0].startswith("finger on no side: row 1 "), out
+    assert msgs[0].endswith(" (gate no net)"), out
     assert "centroid broken: 3 G1 gates vs 4 G2 gates" in msgs, out
 
 
@@ -278,17 +372,21 @@ def test_shorted_gates_fail(built, tmp_path):
     assert rc == 1 and "centroid broken: G1 and G2 shorted on 8 gate(s)" in messages(out), out
 
 
-@pytest.mark.parametrize("bug, sign", [("abab", "-"), ("a_left", "-"), ("a_right", "")])
-def test_x_centroid_broken_fails(built, bug, sign):
-    rc, out = run_check(built / f"{bug}.gds")
+@pytest.mark.parametrize("bug, sides, sign", [
+    ("abab", "G1 - G2", "-"), ("a_left", "G1 - G2", "-"), ("a_right", "G1 - G2", ""),
+    ("ref_left", "XR - XO", "-"), ("ref_right", "XR - XO", ""),
+    ("swp_swn", "SWP - SWN", "-"), ("swn_swp", "SWP - SWN", ""),
+])
+def test_x_centroid_broken_fails(built, bug, sides, sign):
+    rc, out = run_check(bug_gds(built, bug))
     msgs = messages(out)
     assert rc == 1 and msgs and all(m.startswith("centroid broken") for m in msgs), out
-    assert re.search(rf"G1 - G2 dx {sign}[1-9]", msgs[0]), out
-    assert any(" row 1 " in m for m in msgs), out
+    assert re.search(rf"{sides} dx {sign}[1-9]", msgs[0]), out
+    assert any(re.search(rf" row [1-4] .* {sides} dx {sign}[1-9]", m) for m in msgs), out
 
 
 def test_row_with_one_side_fails(built):
-    rc, out = run_check(built / "split_rows.gds")
+    rc, out = run_check(bug_gds(built, "split_rows"))
     msgs = messages(out)
     assert rc == 1 and msgs[0].startswith("centroid broken: G1 - G2 dx 0.0000 um, dy "), out
     assert [m for m in msgs if m.endswith("has one side only")] == [
@@ -298,7 +396,7 @@ def test_row_with_one_side_fails(built):
 
 @pytest.mark.parametrize("bug, sign", [("a_top", ""), ("a_bottom", "-")])
 def test_y_centroid_broken_fails(built, bug, sign):
-    rc, out = run_check(built / f"{bug}.gds")
+    rc, out = run_check(bug_gds(built, bug))
     msgs = messages(out)
     assert rc == 1 and len(msgs) == 1, out
     assert re.fullmatch(rf"centroid broken: G1 - G2 dx 0\.0000 um, dy {sign}[1-9][.0-9]* um",
@@ -332,6 +430,24 @@ def test_centroid_limit(built, tmp_path, cell, layer, dx, dy, expected):
     assert (rc, messages(out)) == (1 if expected else 0, expected), out
 
 
+# The 1:1 mirror's top row is BAAB: gate 2 is one of its 2 reference fingers,
+# so the row's XR centroid moves by half the shift (20 nm -> 0.010 um,
+# 22 nm -> 0.011 um); over the cell it is 1/3 of it (4 of 12 um2 of XR gate).
+MIRROR_ROW1 = "centroid broken: row 1 (y -0.595..0.405 um) XR - XO"
+
+
+@pytest.mark.parametrize("dx, expected", [
+    (20, []), (-20, []),
+    (22, [f"{MIRROR_ROW1} dx 0.0110 um"]),
+    (-22, [f"{MIRROR_ROW1} dx -0.0110 um"]),
+])
+def test_mirror_centroid_limit(built, tmp_path, dx, expected):
+    cell = MIRRORS[0]
+    gds = edited(built / f"{cell}.gds", tmp_path / f"{cell}.gds", shift_piece(GATPOLY, dx, 0, k=2))
+    rc, out = run_check(gds)
+    assert (rc, messages(out)) == (1 if expected else 0, expected), out
+
+
 # Equal area is exact: 1 nm off one gate's width (0.0005 um2) fails, either side.
 @pytest.mark.parametrize("k, expected", [
     (1, "centroid broken: gate area G1 3.9995 um2 vs G2 4.0000 um2"),
@@ -357,18 +473,35 @@ def test_garbled_gds_exits_2(tmp_path):
     assert rc == 2 and "cannot check" in out
 
 
-@pytest.mark.parametrize("layer, what", [((30, 25), "no G1/G2 label"),
-                                         (GATPOLY, "no gates")])
-def test_gds_lacking_labels_or_gates_exits_2(built, tmp_path, layer, what):
-    gds = edited(built / f"{SWEEP[0]}.gds", tmp_path / "stripped.gds", clear_layer(layer))
+@pytest.mark.parametrize("cell, layer, what", [
+    (SWEEP[0], (30, 25), "no G1/G2 label"),
+    (MIRRORS[0], (30, 25), "no XR/XO label"),
+    (DACS[0], (30, 25), "no SWP/SWN label"),
+    (SWEEP[0], (8, 25), "no B label: dummies cannot be told"),
+    (SWEEP[0], GATPOLY, "no gates"),
+])
+def test_gds_lacking_labels_or_gates_exits_2(built, tmp_path, cell, layer, what):
+    gds = edited(built / f"{cell}.gds", tmp_path / "stripped.gds", clear_layer(layer))
     rc, out = run_check(gds)
     assert rc == 2 and what in out, out
+
+
+def test_b_label_on_no_net_fails(built, tmp_path):
+    gds = edited(built / f"{SWEEP[0]}.gds", tmp_path / "b.gds", move_text((8, 25), 0, 100000))
+    rc, out = run_check(gds)
+    assert (rc, messages(out)) == (1, ["dummy fingers not checked: label B is on no net"]), out
+
+
+def test_unknown_prefix_exits_2(built, tmp_path):
+    gds = edited(built / f"{SWEEP[0]}.gds", tmp_path / "x.gds", rename_top("opamp_x"))
+    rc, out = run_check(gds)
+    assert rc == 2 and out.startswith("x: FAIL: cannot check: unknown cell kind 'opamp_x'"), out
 
 
 def test_worst_file_sets_exit_code(built, tmp_path):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"\x00\x06\x00\x02garbage" * 8)
-    good, bad = built / f"{SWEEP[0]}.gds", built / "ring_removed.gds"
+    good, bad = built / f"{SWEEP[0]}.gds", bug_gds(built, "ring_removed")
     assert run_check(good, bad)[0] == 1
     assert run_check(bad, good)[0] == 1
     assert run_check(bad, garbled)[0] == 2
@@ -379,18 +512,40 @@ def test_worst_file_sets_exit_code(built, tmp_path):
 
 # ---- the fault patches of tests/faults apply and are caught ----------------
 
+def patched_build(tmp_path, patch, cells=None):
+    """Magic's build of a patched copy of magic/: the gds folder."""
+    shutil.copytree(REPO / "magic", tmp_path / "magic")
+    r = subprocess.run(["patch", "-p1", "-i", str(FAULTS / f"{patch}.patch")],
+                       cwd=tmp_path, capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    env = dict(os.environ, FL_BUILD=str(tmp_path / "build"))
+    env.pop("FL_CELLS", None)
+    if cells:
+        env["FL_CELLS"] = " ".join(cells)
+    run_all([(magic_cmd(tmp_path / "magic" / "gen.tcl"), env)], tmp_path)
+    return tmp_path / "build" / "gds"
+
+
 @pytest.mark.parametrize("patch, expected", [
     ("ring_removed", "guard ring missing"),
     ("dummy_removed", "dummy finger missing"),
     ("centroid_broken", "centroid broken"),
 ])
 def test_fault_patch_is_caught(tmp_path, patch, expected):
-    shutil.copytree(REPO / "magic", tmp_path / "magic")
-    r = subprocess.run(["patch", "-p1", "-i", str(FAULTS / f"{patch}.patch")],
-                       cwd=tmp_path, capture_output=True, text=True)
-    assert r.returncode == 0, r.stdout + r.stderr
-    env = dict(os.environ, FL_BUILD=str(tmp_path / "build"), FL_CELLS=SWEEP[1])
-    run_all([(magic_cmd(tmp_path / "magic" / "gen.tcl"), env)], tmp_path)
-    rc, out = run_check(tmp_path / "build" / "gds" / f"{SWEEP[1]}.gds")
+    gds = patched_build(tmp_path, patch, [SWEEP[1]])
+    rc, out = run_check(gds / f"{SWEEP[1]}.gds")
     msgs = messages(out)
     assert rc == 1 and msgs and all(m.startswith(expected) for m in msgs), out
+
+
+def test_mirror_dummy_patch_fails_mirrors_only(tmp_path):
+    gds = patched_build(tmp_path, "mirror_dummy_removed")
+    for cell in SWEEP + MIRRORS + DACS:
+        rc, out = run_check(gds / f"{cell}.gds")
+        if cell in MIRRORS:
+            msgs = messages(out)
+            assert rc == 1 and len(msgs) == 4, out
+            assert all(re.fullmatch(r"dummy finger missing: row [12] \(.*\) (left|right)", m)
+                       for m in msgs), out
+        else:
+            assert (rc, out.strip()) == (0, f"{cell}: PASS")
