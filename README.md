@@ -20,6 +20,8 @@ Tools the project needs, on PATH:
 
 ## Status
 - Release 1 step 1: guard_ring and diffpair_cc (6 sizes) with DRC, LVS, extraction, offset and gm rows, layout check and its faults.
+- Release 1 step 2: mirror_cas (6 sizes) and dac_unit (3 sizes) with ratio, compliance, Rout, unit current, sigma and settling rows.
+- Datasheets: docs/datasheets/; run records: runs/.
 - Everything not built yet, and every unmet row, stands in signoff/pending; CI prints that list.
 
 ## Layout

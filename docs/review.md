@@ -15,10 +15,10 @@ Open rows also stand in signoff/pending.
 | DR5 | integrator 1 input has no DC common-mode path | Release 2 DAC/OTA1 bench with a 1 % sink error at every corner | Release 2 (fanloop:bench:dac_cm_path) |
 | DR6 | DACs biased from IREF break the single capacitor trim at the rppd corners | behavioural R and C sweep; stf at ss_hot and ff_cold | Release 3 (fanloop:study:budget_recheck) |
 | DR7 | no overload or start-up recovery for a conditionally stable loop | overload bench; fault overload_detector_dead | Release 3 (fanloop:bench:overload) |
-| DR8 | no cold slow corner | ss_cold in every configuration: signoff/adcsf.limits.toml (locked) and signoff/primitives.toml; `signoff run signoff/primitives.toml` runs gm_n and gm_p there | answered here for the primitives; leaf blocks in Release 2 |
+| DR8 | no cold slow corner | ss_cold in every configuration: signoff/adcsf.limits.toml (locked) and signoff/primitives.toml; `signoff run signoff/primitives.toml` runs every primitive row there (pair gm, mirror ratio, compliance and Rout, DAC1 unit current, Rout and settling) | answered here for the primitives; leaf blocks in Release 2 |
 | DR9 | transimpedance lost about 0.75 dB to current division | Release 3 tran (pin-current Zt) and a hand-calculation test at tt | Release 3 (adcsf:spec:zt) |
 | DR10 | the STF-to-fs/2 row had no budget | behavioural budget re-check; stf at every corner | Release 3 (fanloop:study:budget_recheck) |
-| DR11 | DAC1 sigma 0.2 % and OTA1 HD3 shared one distortion line | dac_unit Monte Carlo row; behavioural 1,000-draw check; release-time top run of 5 seeds | Release 1 step 2 (fanloop:prim:dac_unit), Release 3 |
+| DR11 | DAC1 sigma 0.2 % and OTA1 HD3 shared one distortion line | dac_unit Monte Carlo row dac1_unit_sigma (<= 0.1 %, 100 fixed seeds: 0.050 %, runs/2026-12-20-primitives-65d4b62.md) and its Pelgrom test (tests/test_pelgrom.py); behavioural 1,000-draw check; release-time top run of 5 seeds | unit sigma answered here; the distortion line in Release 3 (fanloop:study:budget_recheck) |
 
 ## Second review (issue 6, R2.1-R2.5)
 
