@@ -10,9 +10,11 @@ CONFIGS := signoff/primitives.toml signoff/adcsf.toml
 
 all: gen signoff
 
-# Layouts (.mag, .gds) and schematics (.spice) of every primitive of the sweep.
+# Layouts (.mag, .gds) and schematics (.spice) of every primitive of the sweep;
+# the rppd arrays' GDS gets the EXTBlock that Magic does not write.
 gen:
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) magic/gen.tcl </dev/null
+	$(PY) magic/lib/extblock.py build/gds/res_array_*.gds
 
 check-layout: gen
 	$(PY) checks/layout_check.py build/gds/*.gds

@@ -23,5 +23,8 @@ namespace eval fl {
         [list dac_unit {iu 17.14 w 4 l 15 srows 2 wc 4 lc 1 nfc 16 ws 4 ls 0.13 nfs 2}] \
         [list dac_unit {iu 8.57 w 2 l 5 srows 2 wc 4 lc 1 nfc 8 ws 2 ls 0.13 nfs 2}] \
         [list dac_unit {iu 4.29 w 2 l 5 srows 1 wc 4 lc 1 nfc 4 ws 2 ls 0.13 nfs 2}] \
+        [list res_array {w 1 l 5 units 4 join series}] \
+        [list res_array {w 1 l 5 units 4 join parallel}] \
+        [list res_array {w 2 l 20 units 8 join series}] \
     ]
 }
