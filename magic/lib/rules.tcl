@@ -38,6 +38,15 @@ namespace eval fl {
     dict set rule enc       0.05 ;# metal around every via box (>= V1.c1 all round)
     dict set rule tap_w     0.36 ;# guard ring diffusion width (Cnt.a + 2 Cnt.c + margin)
     dict set rule ring_gap  0.60 ;# clearance from ring to anything inside (> Act.b, M1.b)
+    # MIM arrays (cap_array): the kit generator's TopMetal1 plate sits 0.2 um
+    # inside the MIM; between units the plates keep TM1.b (1.64 um) with margin.
+    dict set rule tm1_inset 0.20 ;# MIM edge to its TopMetal1 plate (kit generator)
+    dict set rule mim_gap   1.80 ;# MIM to MIM between units (> MIM.b; plates 2.2 um > TM1.b)
+    dict set rule mim_band  3.00 ;# Metal5 and TopMetal1 band outside the array for TopVia1
+    dict set rule tv1_box   0.62 ;# Magic's via5 box (TopVia1 0.42 um cut inside)
+    dict set rule tv1_pitch 1.50 ;# TopVia1 boxes along the band (> TV1.b)
+    dict set rule tv2_box   1.90 ;# Magic's via6 box (TopVia2 0.9 um cut, 0.5 um each side)
+    dict set rule tm2_strap 2.60 ;# TopMetal2 strap width (> TM2.a, 2.0 um)
 }
 
 proc fl::r {name} {

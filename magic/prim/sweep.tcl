@@ -6,6 +6,10 @@
 # saturation margin (docs/datasheets/mirror_cas.md, first sizes).
 # dac_unit: the DAC1 unit (17.14 uA, sized for sigma <= 0.1 %) and two
 # DAC2-5 units (1/2 and 1/4 of it) at the same source current density.
+# res_array: 1/5 um units in series and in parallel, 2/20 um ladder units.
+# cap_array: a matched pair (AB), a plain 3 x 3 array of 10 um units, and the
+# 5-bit trim bank: bits 0-4 of 1, 2, 4, 8, 16 units and a fixed part F of 45
+# (LSB 1/76 = 1.3 % of the total; range 76/45 = 1.69).
 namespace eval fl {
     variable sweep [list \
         [list diffpair_cc {type nmos w 2 l 0.5 nf 4 rows 1}] \
@@ -26,5 +30,9 @@ namespace eval fl {
         [list res_array {w 1 l 5 units 4 join series}] \
         [list res_array {w 1 l 5 units 4 join parallel}] \
         [list res_array {w 2 l 20 units 8 join series}] \
+        [list cap_array {u 5 map {AB}}] \
+        [list cap_array {u 10 map {AAA AAA AAA}}] \
+        [list cap_array {u 5 tag bank5 map {44444444 44444444 33333333 2222110F
+            FFFFFFFF FFFFFFFF FFFFFFFF FFFFFFFF FFFFFFFF ----FFFF}}] \
     ]
 }
