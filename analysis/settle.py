@@ -9,37 +9,24 @@ conductance Iu / Vsd.  tau = C / (Iu / Vsd).
 
 Usage: python3 analysis/settle.py NETLIST NET VSD_MV IU_UA [REVERSE_V]
 """
-import ast
 import math
-import operator
 import os
 import re
 import sys
+
+from kitvalues import number
 
 MODEL = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib"
 EPS_OX = 3.9 * 8.854e-12  # F/m, the model's epsroxo times eps0
 KEYS = ("cjorbot", "cjorsti", "cjorgat", "vbirbot", "vbirsti", "vbirgat",
         "pbot", "psti", "pgat", "toxo", "toxovo", "lov")
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-OPS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
 
 
 def _number(text):
-    """A model value: a number or a small expression of the kit's (corner factors 1, extracted layout)."""
+    """A model value, as the extraction simulates it: corner factors 1, pre_layout 0."""
     text = text.strip().strip("'\"")
-    text = re.sub(r"\bsg13g2_\w+\b", "1", text).replace("pre_layout", "0")
-
-    def walk(node):
-        if isinstance(node, ast.Expression):
-            return walk(node.body)
-        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
-            return float(node.value)
-        if isinstance(node, ast.BinOp) and type(node.op) in OPS:
-            return OPS[type(node.op)](walk(node.left), walk(node.right))
-        if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
-            return -walk(node.operand)
-        raise ValueError(f"model value {text!r} is no plain arithmetic")
-    return walk(ast.parse(text, mode="eval"))
+    return number(re.sub(r"\bsg13g2_\w+\b", "1", text).replace("pre_layout", "0"))
 
 
 def kit_pmos(path=None):

@@ -1,0 +1,131 @@
+"""Hand calculations of the rppd and cap_cmim units (analysis/passives.py) against signoff's runs."""
+import csv
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "analysis"))
+import passives  # noqa: E402
+
+# Each corner of signoff/primitives.toml as (resistor or capacitor corner, temperature).
+CORNERS = {"tt": ("typ", 27), "ss_hot": ("wcs", 85), "ss_cold": ("wcs", -40), "ff_cold": ("bcs", -40),
+           "ff_hot": ("bcs", 85), "sf": ("typ", 27), "fs": ("typ", 27)}
+
+
+def test_rppd_card_reads_the_kit():
+    card = passives.rppd_card()
+    assert card["rsh"] == {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
+    assert (card["rzspec"], card["rqrc"], card["dw_sub"], card["xw"]) == pytest.approx((35e-6, 4.5e-6, 6e-9, 6e-9))
+    assert (card["smm_rsh"], card["smm_w"], card["smm_l"]) == pytest.approx((1.5, 0.01, 0.01))
+
+
+def test_rppd_hand_numbers():
+    card = passives.rppd_card()
+    # 260 x 5 / 1.012 + 2 x 35 = 1354.58 Ohm (a schematic ngspice run of one unit gave 1354.59 Ohm)
+    assert passives.rppd_ohm(card, 1, 5, "typ", 27, extracted=False) == pytest.approx(1354.58, abs=0.01)
+    # extracted 2/20 um: 260 x 20 / 2.012 + 2 x 30.5 / 2 = 2614.99 Ohm
+    assert passives.rppd_ohm(card, 2, 20, "typ", 27) == pytest.approx(2614.99, abs=0.01)
+    # 85 C, wcs: 286 x 9.9404 x 1.011226 + 30.5 x 0.9449 = 2903.62 Ohm
+    assert passives.rppd_ohm(card, 2, 20, "wcs", 85) == pytest.approx(2903.62, abs=0.02)
+    # sqrt(1.5^2 / 40 + (1 / (2 sqrt 20))^2 + (1 / (20 sqrt 2))^2) = 0.2646 %
+    assert passives.rppd_sigma_pct(card, 2, 20) == pytest.approx(0.2646, abs=1e-4)
+
+
+def test_cmim_hand_numbers():
+    card = passives.cmim_card()
+    # 1.5 fF/um2 x 25 + 0.04 fF/um x 20 = 38.3 fF
+    assert passives.cmim_ff(card, 5, "typ", 27) == pytest.approx(38.3, abs=1e-3)
+    assert passives.cmim_ff(card, 5, "bcs", -40) == pytest.approx(34.542, abs=1e-3)
+    assert passives.cmim_sigma_pct(card, 5) == pytest.approx(0.2)
+
+
+def test_larger_units_match_better_both_orders():
+    r, c = passives.rppd_card(), passives.cmim_card()
+    assert passives.rppd_sigma_pct(r, 2, 20) < passives.rppd_sigma_pct(r, 1, 5)
+    assert not passives.rppd_sigma_pct(r, 1, 5) < passives.rppd_sigma_pct(r, 2, 20)
+    assert passives.cmim_sigma_pct(c, 10) < passives.cmim_sigma_pct(c, 5)
+    assert not passives.cmim_sigma_pct(c, 5) < passives.cmim_sigma_pct(c, 10)
+
+
+def test_bad_sizes_fail():
+    with pytest.raises(ValueError):
+        passives.rppd_ohm(passives.rppd_card(), 0, 5, "typ", 27)
+    with pytest.raises(ValueError):
+        passives.cmim_ff(passives.cmim_card(), -1, "typ", 27)
+
+
+def test_missing_model_files_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        passives.rppd_card(tmp_path)
+    with pytest.raises(FileNotFoundError):
+        passives.cmim_card(tmp_path)
+
+
+def test_garbled_corner_file_fails(tmp_path):
+    for name in ("resistors_mod.lib", "resistors_mod_mismatch.lib"):
+        (tmp_path / name).write_text((Path(passives.os.environ["PDK_ROOT"]) / passives.MODELS / name).read_text())
+    (tmp_path / "cornerRES.lib").write_text(".LIB res_typ\n.param rsh_rppd = 2x60\n.ENDL res_typ\n")
+    with pytest.raises(ValueError):
+        passives.rppd_card(tmp_path)
+
+
+def test_value_not_arithmetic_fails():
+    with pytest.raises(ValueError):
+        passives.number("exp(1)")
+
+
+def run_bench(bench):
+    out = ROOT / "build" / "passive_check" / bench
+    run = subprocess.run(["signoff", "sim", "signoff/primitives.toml", bench, "--out", str(out)],
+                         cwd=ROOT, capture_output=True, text=True, timeout=900)
+    # Exit 1 is a row that misses its limit (the run itself is whole); anything else failed.
+    assert run.returncode in (0, 1) and "Not a sign-off." in run.stdout, run.stdout + run.stderr
+    with open(out / "spec" / "values.csv") as handle:
+        return out, list(csv.DictReader(handle))
+
+
+def test_rppd_runs_agree_with_hand():
+    # res_array_s_w2_l20_n8 at every corner: the hand unit plus nothing; the extraction's wiring
+    # adds about 6 Ohm (0.25 %), inside the 1 % allowed.  Matching: 100 samples estimate a sigma
+    # within about +-7 %; +-25 % still catches a factor of 2.
+    card = passives.rppd_card()
+    _, rows = run_bench("res_unit")
+    values = [row for row in rows if row["row"] == "res_unit_value"]
+    assert len(values) == len(CORNERS)
+    for row in values:
+        hand = passives.rppd_ohm(card, 2, 20, *CORNERS[row["where"]])
+        assert abs(float(row["value"]) / hand - 1) < 0.01, (row["where"], row["value"], hand)
+    sigma = [float(row["value"]) for row in rows if row["row"] == "res_unit_match"]
+    assert len(sigma) == 1 and 0.75 < sigma[0] / passives.rppd_sigma_pct(card, 2, 20) < 1.25
+
+
+def wiring_ff(netlist, top, bottom):
+    """Extracted wiring capacitance between two nets (all their pieces), fF."""
+    total = 0.0
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("C") and len(words) >= 4:
+            nets = {words[1].split("__")[0], words[2].split("__")[0]}
+            if nets == {top, bottom}:
+                total += float(words[3]) * 1e15
+    return total
+
+
+def test_cmim_runs_agree_with_hand_and_wiring():
+    # cap_array_u5_1x2_AB at every corner: the model's unit (area and side wall) plus the extracted
+    # wiring between TA and BOT, within 1 %.  The cap_unit_value row's limits were written from the
+    # unit alone and miss the wiring (about 1.7 fF): see docs/datasheets/cap_array.md.
+    card = passives.cmim_card()
+    out, rows = run_bench("cap_pair")
+    extra = wiring_ff(out / "netlists" / "cap_array_u5_1x2_AB.spice", "TA", "BOT")
+    assert 1.0 < extra < 3.0
+    values = [row for row in rows if row["row"] == "cap_unit_value"]
+    assert len(values) == len(CORNERS)
+    for row in values:
+        hand = passives.cmim_ff(card, 5, *CORNERS[row["where"]]) + extra
+        assert abs(float(row["value"]) / hand - 1) < 0.01, (row["where"], row["value"], hand)
+    sigma = [float(row["value"]) for row in rows if row["row"] == "cap_unit_match"]
+    assert len(sigma) == 1 and 0.75 < sigma[0] / passives.cmim_sigma_pct(card, 5) < 1.25
