@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Layout check of the finger-row primitives (GDS, IHP SG13G2).
+"""Layout check of the fanloop primitives (GDS, IHP SG13G2).
 
     python3 checks/layout_check.py GDS [GDS ...]
 
 One line per file: CELL: PASS, or CELL: FAIL: <message>[; <message> ...].
 Exit 0 all pass, 1 any cell fails, 2 any file cannot be checked (missing,
-unreadable, garbled, unknown cell prefix, no side label, no gates, or a
+unreadable, garbled, unknown cell prefix, or lacking what its rules read:
+side labels, gates, resistor bodies, MIM units, T<char>/BOT labels, or a
 ring but no B label).  With no net B the dummy rule cannot run: the cell
 fails and its message says so.
 
@@ -13,13 +14,23 @@ Rule set by the top cell's name prefix:
   diffpair_cc_  sides: gate on G1 / G2; equal gate area
   mirror_cas_   sides: a source/drain on XR (reference) / XO (output); any area ratio
   dac_unit_     sides: gate on SWP / SWN, in the switch row only; equal gate area
-Every cell: a closed, strapped guard ring of the tap type its gates need
+  res_array_    rppd bodies (PolyRes), no sides
+  cap_array_    cap_cmim units (MIM), no guard ring
+Transistor cells: a closed, strapped guard ring of the tap type its gates need
 (pSD gates: ntap in NWell without pSD; others: ptap in pSD, out of NWell);
 every row starts and ends with a dummy (gate on net B) and holds no other;
 in every sided row each other finger has one side, the side centroids
 coincide in x per row and in x and y over the cell.
+res_array: a closed, strapped ptap ring around every body; every row of
+bodies starts and ends with a dummy (both GatPoly ends on net B) and holds no
+other; EXTBlock over every body.
+cap_array: the MIM units fill a rectangular grid whose outer ring is all
+dummies (the TopMetal1 over a unit's Vmim on the net of the Metal5 sheet
+under it, named BOT); inside the ring no hole, no top plate on no net, no
+top plate shorted to BOT, and at least one unit on a T<char> net.
 """
 import os
+import re
 import sys
 
 import klayout.db as db
@@ -42,7 +53,21 @@ VIA2 = (29, 0)
 METAL3 = (30, 0)
 METAL3_TEXT = (30, 25)
 METALS = (METAL1, VIA1, METAL2, VIA2, METAL3)
+POLYRES = (128, 0)          # rppd body
+EXTBLOCK = (111, 0)         # added by magic/lib/extblock.py, not by Magic
+MIM = (36, 0)
+VMIM = (129, 0)             # MIM top plate to TopMetal1
+METAL5 = (67, 0)            # MIM bottom plate
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+TOPMETAL1_TEXT = (126, 25)
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
+TOPMETAL2_TEXT = (134, 25)
+CAP_STACK = (METAL5, TOPVIA1, TOPMETAL1, TOPVIA2, TOPMETAL2)
 RING_NET = "B"
+SHEET_NET = "BOT"
+LIST_AT_MOST = 4            # grid positions named in one message
 
 
 class Unusable(Exception):
@@ -130,11 +155,15 @@ RULES = {
 
 
 def rules_for(name):
-    for prefix, rules in RULES.items():
+    """The check of a cell kind: check(cell) -> defect messages."""
+    checks = {prefix: (lambda cell, r=rules: check_rows(cell, r))
+              for prefix, rules in RULES.items()}
+    checks.update({"res_array_": check_res, "cap_array_": check_cap})
+    for prefix, check in checks.items():
         if name.startswith(prefix):
-            return rules
+            return check
     raise Unusable(f"unknown cell kind '{name}': no rules for it "
-                   f"(prefixes {', '.join(RULES)})")
+                   f"(prefixes {', '.join(checks)})")
 
 
 # ---- geometry -------------------------------------------------------------
@@ -319,28 +348,34 @@ def tap_kind(cell, tap):
     return "mixed"
 
 
-def check_tap_type(cell, gates, tap):
+def tap_need_of_gates(cell, gates):
+    """(tap kind the gates need, how to name them); None: gates of both kinds."""
     # The implant, not the well, tells the gates' type: an ntap ring paints
     # NWell over nmos gates too, and a ptap ring leaves pmos gates without one.
-    need = {"nmos": "ptap", "pmos": "ntap"}.get(gate_kind(cell, gates))
-    have = tap_kind(cell, tap)
+    kind = gate_kind(cell, gates)
+    return {"nmos": "ptap", "pmos": "ntap"}.get(kind), f"{kind} gates"
+
+
+def check_tap_type(cell, tap, need, what):
     if need is None:
         return ["guard ring wrong tap type: gates both in and out of pSD"]
+    have = tap_kind(cell, tap)
     if have != need:
-        return [f"guard ring wrong tap type: {have} around {gate_kind(cell, gates)} gates"]
+        return [f"guard ring wrong tap type: {have} around {what}"]
     return []
 
 
-def check_guard_ring(cell, gates):
+def check_guard_ring(cell, inside, need, what):
+    """The ring around the region inside: closed, of tap kind need, strapped."""
     tap = tap_of(cell)
     if tap.is_empty():
         return ["guard ring missing"]
     out = []
     closed = [p for p in tap.each()
-              if p.holes() > 0 and (gates - hole_regions(p)).is_empty()]
+              if p.holes() > 0 and (inside - hole_regions(p)).is_empty()]
     if not closed:
         out.append("guard ring open")
-    out += check_tap_type(cell, gates, tap)
+    out += check_tap_type(cell, tap, need, what)
     bare = tap - cell.region(METAL1)
     no_cont = tap.not_interacting(cell.region(CONT))
     if not bare.is_empty():
@@ -425,10 +460,20 @@ def check_centroid(cell, rows, rules):
     return out
 
 
-def check_cell(path):
-    """(cell name, list of defects); raises Unusable if undecidable."""
-    cell = Cell(path)
-    rules = rules_for(cell.name)
+def ring_and_dummies(ring, named, labels, what, check):
+    """Ring defects and check() of the dummies, which needs a net B: without
+    one the cell says why, or cannot be checked."""
+    if RING_NET in named:
+        return ring + check()
+    if RING_NET in labels:
+        return ring + [f"dummy {what} not checked: label {RING_NET} is on no net"]
+    if ring == ["guard ring missing"]:
+        return [f"guard ring missing (no net {RING_NET}: dummies not checked)"]
+    raise Unusable(f"no {RING_NET} label: dummies cannot be told")
+
+
+def check_rows(cell, rules):
+    """Transistor cells: ring, dummy fingers, sides and centroids."""
     labels = set(cell.texts(METAL1_TEXT)) | set(cell.texts(METAL3_TEXT))
     missing = [n for n in (rules.a, rules.b) if n not in labels]
     if missing:
@@ -436,19 +481,208 @@ def check_cell(path):
     gates = gates_of(cell)
     if gates.is_empty():
         raise Unusable("no gates (GatPoly over Activ)")
-    ring = check_guard_ring(cell, gates)
+    ring = check_guard_ring(cell, gates, *tap_need_of_gates(cell, gates))
     fingers, named = fingers_of(cell, gates)
     rows = with_sides(rows_of(fingers), rules)
-    # Without a net B the dummy rule cannot run: the cell says why, or cannot be checked.
-    if RING_NET in named:
-        dummies = check_dummies(cell, rows)
-    elif RING_NET in labels:
-        dummies = [f"dummy fingers not checked: label {RING_NET} is on no net"]
-    elif ring == ["guard ring missing"]:
-        ring, dummies = [f"guard ring missing (no net {RING_NET}: dummies not checked)"], []
-    else:
-        raise Unusable(f"no {RING_NET} label: dummies cannot be told")
-    return cell.name, ring + dummies + check_sides(cell, rows) + check_centroid(cell, rows, rules)
+    return (ring_and_dummies(ring, named, labels, "fingers", lambda: check_dummies(cell, rows))
+            + check_sides(cell, rows) + check_centroid(cell, rows, rules))
+
+
+# ---- nets of a layer stack (res_array, cap_array) ------------------------------
+
+def stack_nets(cell, chain, texts):
+    """Connectivity of a layer chain (each layer joins the next) with texts
+    [(text layer, conductor)] naming nets: (extracted l2n, {layer: l2n layer})."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(cell.layout, cell.top, []))
+    lays = {}
+    for ld in chain:
+        i = cell.index(ld)
+        if i is None:
+            i = cell.layout.layer(*ld)  # absent layer: empty, still connected
+        lays[ld] = l2n.make_layer(i, f"l{ld[0]}_{ld[1]}")
+        l2n.connect(lays[ld])
+    for a, b in zip(chain, chain[1:]):
+        l2n.connect(lays[a], lays[b])
+    for tld, ld in texts:
+        i = cell.index(tld)
+        if i is not None:
+            l2n.connect(lays[ld], l2n.make_text_layer(i, f"t{tld[0]}_{tld[1]}"))
+    l2n.extract_netlist()
+    return l2n, lays
+
+
+def net_at(l2n, lay, point):
+    """(net id, net names) of the layer at a point; (None, set()) off any net."""
+    net = l2n.probe_net(lay, point)
+    if net is None:
+        return None, set()
+    return net.cluster_id, set(net.name.split(",")) if net.name else set()
+
+
+def all_names(l2n):
+    return {n for c in l2n.netlist().each_circuit() for net in c.each_net()
+            if net.name for n in net.name.split(",")}
+
+
+# ---- res_array: rppd bodies in rows -----------------------------------------
+
+def resistors_of(cell, bodies, l2n, lays):
+    """Each body (PolyRes polygon) with the net names of its two GatPoly ends,
+    the lower (else the left) first."""
+    poly = cell.region(GATPOLY)
+    out = []
+    for b in bodies.each():
+        ends = poly.interacting(db.Region(b))
+        if ends.count() != 2:
+            raise Unusable(f"resistor body at x {cell.um(b.bbox().center().x):.3f} um "
+                           f"touches {ends.count()} GatPoly end(s), not 2")
+        ends = sorted(ends.each(), key=lambda e: (e.bbox().bottom, e.bbox().left))
+        names = [net_at(l2n, lays[GATPOLY], inner_point(e))[1] for e in ends]
+        out.append({"poly": b, "ends": names})
+    return out
+
+
+def is_dummy_unit(res):
+    return all(RING_NET in names for names in res["ends"])
+
+
+def ends_of(res):
+    return " / ".join(",".join(sorted(n)) or "no net" for n in res["ends"])
+
+
+def check_res_dummies(cell, rows):
+    out = []
+    for i, row in enumerate(rows):
+        units = row["fingers"]
+        label = row_label(cell, i, row)
+        for end, res in (("left", units[0]), ("right", units[-1])):
+            if not is_dummy_unit(res):
+                out.append(f"dummy unit missing: {label} {end} (ends on {ends_of(res)})")
+        for res in units[1:-1]:
+            if is_dummy_unit(res):
+                out.append(f"dummy unit inside {label} at x {x_of(cell, res)} um")
+    return out
+
+
+def check_extblock(cell, bodies):
+    """Every body wholly under EXTBlock."""
+    ext = cell.region(EXTBLOCK)
+    bare = [b for b in bodies.each() if not (db.Region(b) - ext).is_empty()]
+    if not bare:
+        return []
+    xs = ", ".join(f"{cell.um(b.bbox().center().x):.3f}" for b in bare)
+    return [f"EXTBlock missing: {len(bare)} of {bodies.count()} resistor bodies "
+            f"not covered (x {xs} um)"]
+
+
+def check_res(cell):
+    labels = set(cell.texts(METAL1_TEXT)) | set(cell.texts(METAL3_TEXT))
+    bodies = cell.region(POLYRES)
+    if bodies.is_empty():
+        raise Unusable("no resistor bodies (PolyRes 128/0)")
+    ring = check_guard_ring(cell, bodies, "ptap", "resistors")
+    l2n, lays = stack_nets(cell, (GATPOLY, CONT) + METALS,
+                           ((METAL1_TEXT, METAL1), (METAL3_TEXT, METAL3)))
+    rows = rows_of(resistors_of(cell, bodies, l2n, lays))
+    return (ring_and_dummies(ring, all_names(l2n), labels, "units",
+                             lambda: check_res_dummies(cell, rows))
+            + check_extblock(cell, bodies))
+
+
+# ---- cap_array: MIM units on a grid ------------------------------------------
+
+def is_group(name):
+    """A group port: T and one character of A-Z, 0-9."""
+    return re.fullmatch(r"T[A-Z0-9]", name) is not None
+
+
+def unit_grid(cell):
+    """MIM units by grid position {(row, col): polygon}, row 0 at the top,
+    and the grid's size (rows, cols)."""
+    mims = cell.region(MIM)
+    if mims.is_empty():
+        raise Unusable("no MIM units (36/0)")
+    units = list(mims.each())
+    xs = sorted({p.bbox().center().x for p in units})
+    ys = sorted({p.bbox().center().y for p in units}, reverse=True)
+    grid = {(ys.index(p.bbox().center().y), xs.index(p.bbox().center().x)): p for p in units}
+    return grid, (len(ys), len(xs))
+
+
+def unit_kind(l2n, lays, tm1, vmim, unit):
+    """('dummy' | 'active' | 'short' | 'open', the top plate's nets in words).
+
+    Top plate: the TopMetal1 over the unit's Vmim; sheet: the Metal5 under
+    the unit's centre.  Dummy: top plate on the sheet's net, named BOT."""
+    plates = tm1.interacting(vmim & db.Region(unit))
+    tops = [net_at(l2n, lays[TOPMETAL1], inner_point(p)) for p in plates.each()]
+    ids = {i for i, _ in tops}
+    names = set().union(*(n for _, n in tops)) if tops else set()
+    sheet, sheet_names = net_at(l2n, lays[METAL5], unit.bbox().center())
+    on_sheet = sheet is not None and ids == {sheet} and SHEET_NET in sheet_names
+    group = any(is_group(n) for n in names)
+    words = "+".join(sorted(names)) or "no net"
+    if SHEET_NET in names and not on_sheet:
+        words += " off the Metal5 sheet"
+    if group and (on_sheet or SHEET_NET in names):
+        return "short", words
+    if group:
+        return "active", words
+    return ("dummy" if on_sheet else "open"), words
+
+
+def where(nets, positions):
+    """'row r col c [on NETS], ...' (1-based), at most LIST_AT_MOST of them."""
+    out = [f"row {r + 1} col {c + 1}" + (f" on {nets[(r, c)]}" if (r, c) in nets else "")
+           for r, c in positions[:LIST_AT_MOST]]
+    if len(positions) > LIST_AT_MOST:
+        out.append(f"{len(positions) - LIST_AT_MOST} more")
+    return ", ".join(out)
+
+
+def check_cap(cell):
+    labels = set(cell.texts(TOPMETAL1_TEXT)) | set(cell.texts(TOPMETAL2_TEXT))
+    if not any(is_group(n) for n in labels):
+        raise Unusable("no T<char> label: active units cannot be told")
+    if SHEET_NET not in labels:
+        raise Unusable(f"no {SHEET_NET} label: dummies cannot be told")
+    grid, (ny, nx) = unit_grid(cell)
+    l2n, lays = stack_nets(cell, CAP_STACK,
+                           ((TOPMETAL1_TEXT, TOPMETAL1), (TOPMETAL2_TEXT, TOPMETAL2)))
+    tm1, vmim = cell.region(TOPMETAL1), cell.region(VMIM)
+    kinds, nets = {}, {}
+    for pos, unit in grid.items():
+        kinds[pos], nets[pos] = unit_kind(l2n, lays, tm1, vmim, unit)
+    every = [(r, c) for r in range(ny) for c in range(nx)]
+    ring = [(r, c) for r, c in every if r in (0, ny - 1) or c in (0, nx - 1)]
+    inner = [p for p in every if p not in ring]
+    out = []
+    absent = [p for p in ring if p not in grid]
+    if absent:
+        out.append(f"dummy ring missing: {len(absent)} ring position(s) without a unit "
+                   f"({where({}, absent)})")
+    live = [p for p in ring if p in grid and kinds[p] != "dummy"]
+    if live:
+        out.append(f"dummy ring missing: {len(live)} of {len(ring)} ring units not dummies "
+                   f"({where(nets, live)})")
+    holes = [p for p in inner if p not in grid]
+    if holes:
+        out.append(f"unit missing: {len(holes)} inner grid position(s) without a unit "
+                   f"({where({}, holes)})")
+    for kind, msg in (("short", f"top plate shorted to {SHEET_NET}"),
+                      ("open", "top plate on no T<char> net nor BOT")):
+        bad = [p for p in every if kinds.get(p) == kind and (kind == "short" or p in inner)]
+        if bad:
+            out.append(f"{msg}: {len(bad)} unit(s) ({where(nets, bad)})")
+    if "active" not in kinds.values():
+        out.append("no active unit: no top plate on a T<char> net alone")
+    return out
+
+
+def check_cell(path):
+    """(cell name, list of defects); raises Unusable if undecidable."""
+    cell = Cell(path)
+    return cell.name, rules_for(cell.name)(cell)
 
 
 def main(argv):

@@ -1,7 +1,8 @@
-"""checks/layout_check.py: the sweep passes; defect cells built by Magic fail.
+"""checks/layout_check.py: the sweep passes; defect cells fail.
 
 Defect cells come from the product's Tcl with one proc redefined (a planted
-test bug in a temporary Tcl file), never from a switch in the product.
+test bug in a temporary Tcl file) or from an edited copy of a built GDS,
+never from a switch in the product.
 """
 import os
 import random
@@ -22,16 +23,24 @@ SWEEP = ["diffpair_cc_n_w2_l0p5_nf4", "diffpair_cc_n_w4_l1_nf8", "diffpair_cc_n_
 MIRRORS = ["mirror_cas_n_w1_l4_r1", "mirror_cas_n_w1_l4_r2", "mirror_cas_n_w1_l4_r4",
            "mirror_cas_p_w2_l2_r1", "mirror_cas_p_w2_l2_r2", "mirror_cas_p_w2_l2_r4"]
 DACS = ["dac_unit_17p14u", "dac_unit_8p57u", "dac_unit_4p29u"]
+RES = ["res_array_s_w1_l5_n4", "res_array_p_w1_l5_n4", "res_array_s_w2_l20_n8"]
+CAPS = ["cap_array_u5_1x2_AB", "cap_array_u10_3x3_A", "cap_array_u5_10x8_bank5"]
+ALL = SWEEP + MIRRORS + DACS + RES + CAPS
 ONE_ROW = "type nmos w 2 l 0.5 nf 4 rows 1"   # ABBAABBA
 TWO_ROWS = "type nmos w 4 l 1 nf 8 rows 2"    # ABBAABBA over BAABBAAB
 MIRROR_1_2 = "type nmos w 1 l 4 wc 2 lc 1 ratio 2"   # BABBAB in both rows
 DAC = "iu 4.29 w 2 l 5 srows 1 wc 4 lc 0.5 nfc 2 ws 2 ls 0.13 nfs 2"  # switch row ABBA
+RES_4 = "w 1 l 5 units 4 join series"   # dummy, PLUS/n1, n1/n2, n2/n3, n3/MINUS, dummy
+CAP_AB = "u 5 map {AB}"                 # grid 3 x 4: the ring and A, B
 GATPOLY, ACTIV, CONT = (5, 0), (1, 0), (6, 0)
+METAL1, POLYRES, EXTBLOCK = (8, 0), (128, 0), (111, 0)
+MIM, VMIM, TOPMETAL1, TOPMETAL1_TEXT = (36, 0), (129, 0), (126, 0), (126, 25)
 
 BUG_HEAD = "# Deliberate test bug (tests/test_layout_check.py): {what}\n"
 
 # Redefine fl::place to record placements; draw all but each row's end
-# finger (leftmost or rightmost) just before the cell is written.
+# finger or resistor unit (leftmost or rightmost) just before the cell is
+# written.
 DROP_DUMMY = """
 rename fl::place fl::place_drawn
 rename fl::write_cell fl::write_cell_real
@@ -86,6 +95,7 @@ def ratio_pattern(order):
 
 
 DIFFPAIR, MIRROR, DAC_UNIT = "diffpair_cc", "mirror_cas", "dac_unit"
+RES_ARRAY, CAP_ARRAY = "res_array", "cap_array"
 
 # name: (what the bug does, primitive, cell parameters, Tcl redefinition)
 BUGS = {
@@ -116,6 +126,16 @@ BUGS = {
     "swp_swn": ("switch row ABAB", DAC_UNIT, DAC, pattern(["ABAB"])),
     "swn_swp": ("switch row BABA", DAC_UNIT, DAC, pattern(["BABA"])),
     "ptap_on_pmos": ("ptap ring around a pmos DAC unit", DAC_UNIT, DAC, SWAP_TAP),
+    "res_left_dummy_removed": ("no left dummy unit", RES_ARRAY, RES_4, DROP_DUMMY % "0"),
+    "res_right_dummy_removed": ("no right dummy unit", RES_ARRAY, RES_4, DROP_DUMMY % "end"),
+    "res_ring_removed": ("no guard ring", RES_ARRAY, RES_4, "proc fl::guard_ring {p} { return {} }"),
+    "res_ring_opened": ("1 um gap cut in the ring's top side", RES_ARRAY, RES_4,
+                        EDIT_RING % (GAP, "erase")),
+    "ntap_on_res": ("ntap ring around the resistors", RES_ARRAY, RES_4, SWAP_TAP),
+    # The map without the ring: the ring's TopMetal1 band then lies over the
+    # outer (active) plates and the active plates one pitch off their units.
+    "cap_grid_no_ring": ("fl::cap_grid adds no ring", CAP_ARRAY, CAP_AB,
+                         "proc fl::cap_grid {map} { return $map }"),
 }
 
 
@@ -199,10 +219,28 @@ def built(tmp_path_factory):
         jobs.append((magic_cmd(script), os.environ.copy()))
     run_all(jobs, tmp)
     gds = build / "gds"
-    for name in SWEEP + MIRRORS + DACS + [bug_cell(b) for b in BUGS]:
+    for name in ALL + [bug_cell(b) for b in BUGS]:
         if not (gds / f"{name}.gds").is_file():
             pytest.fail(f"Magic wrote no {name}.gds")
+    # One res cell as Magic wrote it, before the build adds EXTBlock.
+    (tmp / "raw").mkdir()
+    shutil.copy(gds / f"{RES[0]}.gds", tmp / "raw")
+    add_extblock(REPO / "magic", gds)
     return gds
+
+
+def add_extblock(magic_dir, gds):
+    """The build's second step (Makefile gen): EXTBlock over every rppd body."""
+    res = sorted(map(str, gds.glob("res_array_*.gds")))
+    r = subprocess.run([sys.executable, str(magic_dir / "lib" / "extblock.py"), *res],
+                       capture_output=True, text=True, timeout=120)
+    if not res or r.returncode != 0:
+        pytest.fail(f"extblock.py on {len(res)} file(s) exited {r.returncode}:\n{r.stdout}{r.stderr}")
+
+
+def raw_gds(built, cell):
+    """A res cell without the EXTBlock the build adds."""
+    return built.parents[1] / "raw" / f"{cell}.gds"
 
 
 def edited(src, dst, edit):
@@ -306,7 +344,7 @@ def clear_layer(layer):
 
 # ---- the sweep --------------------------------------------------------------
 
-@pytest.mark.parametrize("cell", SWEEP + MIRRORS + DACS)
+@pytest.mark.parametrize("cell", ALL)
 def test_sweep_cell_passes(built, cell):
     rc, out = run_check(built / f"{cell}.gds")
     assert (rc, out.strip()) == (0, f"{cell}: PASS")
@@ -459,6 +497,214 @@ def test_unequal_gate_area_fails(built, tmp_path, k, expected):
     assert (rc, messages(out)) == (1, [expected]), out
 
 
+# ---- res_array ---------------------------------------------------------------
+
+RES_ROW = "row 1 (y -2.500..2.500 um)"   # RES_4 and RES[0]: units at x 0, 1.8 ... 9 um
+
+
+@pytest.mark.parametrize("bug, expected", [
+    ("res_left_dummy_removed", [f"dummy unit missing: {RES_ROW} left (ends on PLUS / n1)"]),
+    ("res_right_dummy_removed", [f"dummy unit missing: {RES_ROW} right (ends on MINUS / n3)"]),
+    ("res_ring_removed", ["guard ring missing (no net B: dummies not checked)"]),
+    ("res_ring_opened", ["guard ring open"]),
+    ("ntap_on_res", ["guard ring wrong tap type: ntap around resistors"]),
+])
+def test_res_defect_fails(built, bug, expected):
+    rc, out = run_check(bug_gds(built, bug))
+    assert (rc, messages(out)) == (1, expected), out
+
+
+def res_bodies(ly, top):
+    """PolyRes bodies left to right, each with its GatPoly ends (bottom, top)."""
+    rec = lambda ld: db.Region(top.begin_shapes_rec(ly.find_layer(*ld))).merged()
+    poly = rec(GATPOLY)
+    bodies = sorted(rec(POLYRES).each(), key=lambda b: b.bbox().left)
+    return [(b.bbox(), sorted((e.bbox() for e in poly.interacting(db.Region(b)).each()),
+                              key=lambda e: e.bottom)) for b in bodies]
+
+
+def tie_to_dummy(k, d):
+    """Edit: 0.16 um Metal1 bars from body d's ends (a dummy, net B) to body
+    k's ends, at the height of each GatPoly end's centre: body k becomes a dummy."""
+    def edit(ly, top):
+        bodies = res_bodies(ly, top)
+        for a, b in zip(bodies[d][1], bodies[k][1]):
+            y = a.center().y
+            top.shapes(ly.find_layer(*METAL1)).insert(
+                db.Box(min(a.center().x, b.center().x), y - 80, max(a.center().x, b.center().x), y + 80))
+    return edit
+
+
+@pytest.mark.parametrize("k, d, x", [(1, 0, "1.800"), (4, 5, "7.200")])
+def test_res_dummy_inside_row_fails(built, tmp_path, k, d, x):
+    gds = edited(built / f"{RES[0]}.gds", tmp_path / "inner.gds", tie_to_dummy(k, d))
+    rc, out = run_check(gds)
+    assert (rc, messages(out)) == (1, [f"dummy unit inside {RES_ROW} at x {x} um"]), out
+
+
+def test_res_without_extblock_fails(built):
+    rc, out = run_check(raw_gds(built, RES[0]))
+    assert (rc, messages(out)) == (1, ["EXTBlock missing: 6 of 6 resistor bodies not covered "
+                                       "(x 0.000, 1.800, 3.600, 5.400, 7.200, 9.000 um)"]), out
+
+
+def extblock_edge(k, side, d):
+    """Edit: the EXTBlock over body k ends d dbu past the body's top or bottom
+    edge (d < 0: inside the body)."""
+    def edit(ly, top):
+        body = res_bodies(ly, top)[k][0]
+        li = ly.find_layer(*EXTBLOCK)
+        ext = db.Region(top.begin_shapes_rec(li)).merged()
+        piece = ext.interacting(db.Region(body))
+        b = piece.bbox()
+        if side == "top":
+            box = db.Box(b.left, b.bottom, b.right, body.top + d)
+        else:
+            box = db.Box(b.left, body.bottom - d, b.right, b.top)
+        top.shapes(li).clear()
+        top.shapes(li).insert((ext - piece) + db.Region(box))
+    return edit
+
+
+# EXTBlock must cover the whole body: flush passes, 1 nm short fails.
+@pytest.mark.parametrize("k, side, d, expected", [
+    (0, "top", 0, []),
+    (0, "top", -1, ["EXTBlock missing: 1 of 6 resistor bodies not covered (x 0.000 um)"]),
+    (5, "bottom", 0, []),
+    (5, "bottom", -1, ["EXTBlock missing: 1 of 6 resistor bodies not covered (x 9.000 um)"]),
+])
+def test_res_extblock_limit(built, tmp_path, k, side, d, expected):
+    gds = edited(built / f"{RES[0]}.gds", tmp_path / "ext.gds", extblock_edge(k, side, d))
+    rc, out = run_check(gds)
+    assert (rc, messages(out)) == (1 if expected else 0, expected), out
+
+
+# ---- cap_array ---------------------------------------------------------------
+
+def mim_grid(ly, top):
+    """MIM unit boxes by (row, col), row 0 at the top."""
+    units = [u.bbox() for u in db.Region(top.begin_shapes_rec(ly.find_layer(*MIM))).merged().each()]
+    xs = sorted({u.center().x for u in units})
+    ys = sorted({u.center().y for u in units}, reverse=True)
+    return {(ys.index(u.center().y), xs.index(u.center().x)): u for u in units}
+
+
+def ring_of(ny, nx):
+    return [(r, c) for r in range(ny) for c in range(nx) if r in (0, ny - 1) or c in (0, nx - 1)]
+
+
+def activate(*positions):
+    """Edit: cut TopMetal1 from 0.2 um inside each unit's MIM (its plate's edge)
+    out to 0.9 um past it (half the MIM gap), and label the plate TA: the
+    unit's top plate leaves the dummy ring for net TA."""
+    def edit(ly, top):
+        grid = mim_grid(ly, top)
+        li = ly.find_layer(*TOPMETAL1)
+        tm1 = db.Region(top.begin_shapes_rec(li)).merged()
+        texts = top.shapes(ly.find_layer(*TOPMETAL1_TEXT))
+        for pos in positions:
+            b = grid[pos]
+            tm1 -= db.Region(b.enlarged(900)) - db.Region(b.enlarged(-200))
+            texts.insert(db.Text("TA", b.center().x, b.center().y))
+        top.shapes(li).clear()
+        top.shapes(li).insert(tm1)
+    return edit
+
+
+def remove_units(*positions):
+    """Edit: no MIM nor Vmim at these grid positions (TopMetal1 stays)."""
+    def edit(ly, top):
+        grid = mim_grid(ly, top)
+        gone = db.Region([grid[p] for p in positions])
+        for ld in (MIM, VMIM):
+            li = ly.find_layer(*ld)
+            kept = db.Region(top.begin_shapes_rec(li)) - gone
+            top.shapes(li).clear()
+            top.shapes(li).insert(kept)
+    return edit
+
+
+def remove_ring(ly, top):
+    """Edit: no MIM nor Vmim on the grid's outer ring."""
+    ny = 1 + max(r for r, _ in mim_grid(ly, top))
+    nx = 1 + max(c for _, c in mim_grid(ly, top))
+    remove_units(*ring_of(ny, nx))(ly, top)
+
+
+RING_3X3 = "dummy ring missing: {n} of 16 ring units not dummies ({where})"   # grid 5 x 5
+
+
+# Ring units made active on each side, and unequal counts on the left and
+# right columns in both orders.  cap_array_u10_3x3_A: grid 5 x 5.
+@pytest.mark.parametrize("positions, n, where", [
+    ([(2, 0)], 1, "row 3 col 1 on TA"),
+    ([(2, 4)], 1, "row 3 col 5 on TA"),
+    ([(0, 2)], 1, "row 1 col 3 on TA"),
+    ([(4, 2)], 1, "row 5 col 3 on TA"),
+    ([(2, 0), (1, 4), (3, 4)], 3, "row 2 col 5 on TA, row 3 col 1 on TA, row 4 col 5 on TA"),
+    ([(1, 0), (3, 0), (2, 4)], 3, "row 2 col 1 on TA, row 3 col 5 on TA, row 4 col 1 on TA"),
+    # At most 4 positions named: 4 all, 5 the 4 first and '1 more'.
+    ([(0, 0), (0, 2), (0, 4), (2, 0)], 4,
+     "row 1 col 1 on TA, row 1 col 3 on TA, row 1 col 5 on TA, row 3 col 1 on TA"),
+    ([(0, 0), (0, 2), (0, 4), (2, 0), (2, 4)], 5,
+     "row 1 col 1 on TA, row 1 col 3 on TA, row 1 col 5 on TA, row 3 col 1 on TA, 1 more"),
+])
+def test_cap_ring_unit_active_fails(built, tmp_path, positions, n, where):
+    gds = edited(built / f"{CAPS[1]}.gds", tmp_path / "active.gds", activate(*positions))
+    rc, out = run_check(gds)
+    assert (rc, messages(out)) == (1, [RING_3X3.format(n=n, where=where)]), out
+
+
+@pytest.mark.parametrize("cell, expected", [
+    (CAPS[0], "dummy ring missing: 2 of 2 ring units not dummies "
+              "(row 1 col 1 on TA, row 1 col 2 on TB)"),
+    (CAPS[1], "dummy ring missing: 8 of 8 ring units not dummies (row 1 col 1 on TA, "
+              "row 1 col 2 on TA, row 1 col 3 on TA, row 2 col 1 on TA, 4 more)"),
+])
+def test_cap_ring_removed_fails(built, tmp_path, cell, expected):
+    gds = edited(built / f"{cell}.gds", tmp_path / "noring.gds", remove_ring)
+    rc, out = run_check(gds)
+    assert (rc, messages(out)) == (1, [expected]), out
+
+
+def test_cap_grid_without_ring_fails(built):
+    rc, out = run_check(bug_gds(built, "cap_grid_no_ring"))
+    msgs = messages(out)
+    assert rc == 1 and msgs[0].startswith("dummy ring missing: 2 of 2 ring units not dummies "
+                                          "(row 1 col 1 on BOT+TA+TB"), out
+    assert msgs[1].startswith("top plate shorted to BOT: 2 unit(s) "), out
+
+
+# A unit absent: from a corner and from the right column of the ring, or inside.
+@pytest.mark.parametrize("pos, expected", [
+    ((0, 0), "dummy ring missing: 1 ring position(s) without a unit (row 1 col 1)"),
+    ((2, 4), "dummy ring missing: 1 ring position(s) without a unit (row 3 col 5)"),
+    ((2, 2), "unit missing: 1 inner grid position(s) without a unit (row 3 col 3)"),
+])
+def test_cap_unit_absent_fails(built, tmp_path, pos, expected):
+    gds = edited(built / f"{CAPS[1]}.gds", tmp_path / "absent.gds", remove_units(pos))
+    rc, out = run_check(gds)
+    assert (rc, messages(out)) == (1, [expected]), out
+
+
+def test_cap_ring_off_sheet_fails(built, tmp_path):
+    """No TopVia1: the ring's TopMetal1 (label BOT) leaves the Metal5 sheet."""
+    gds = edited(built / f"{CAPS[0]}.gds", tmp_path / "nov1.gds", clear_layer((125, 0)))
+    rc, out = run_check(gds)
+    assert (rc, messages(out)) == (1, [
+        "dummy ring missing: 10 of 10 ring units not dummies (row 1 col 1 on BOT off the "
+        "Metal5 sheet, row 1 col 2 on BOT off the Metal5 sheet, row 1 col 3 on BOT off the "
+        "Metal5 sheet, row 1 col 4 on BOT off the Metal5 sheet, 6 more)"]), out
+
+
+def test_cap_plates_on_no_net_fail(built, tmp_path):
+    gds = edited(built / f"{CAPS[0]}.gds", tmp_path / "open.gds", clear_layer((133, 0)))
+    rc, out = run_check(gds)
+    assert (rc, messages(out)) == (1, [
+        "top plate on no T<char> net nor BOT: 2 unit(s) (row 2 col 2 on no net, row 2 col 3 on no net)",
+        "no active unit: no top plate on a T<char> net alone"]), out
+
+
 # ---- inputs the check cannot use: exit 2 -----------------------------------
 
 def test_missing_gds_exits_2(tmp_path):
@@ -479,6 +725,11 @@ def test_garbled_gds_exits_2(tmp_path):
     (DACS[0], (30, 25), "no SWP/SWN label"),
     (SWEEP[0], (8, 25), "no B label: dummies cannot be told"),
     (SWEEP[0], GATPOLY, "no gates"),
+    (RES[0], (8, 25), "no B label: dummies cannot be told"),
+    (RES[0], POLYRES, "no resistor bodies"),
+    (CAPS[0], (134, 25), "no T<char> label"),
+    (CAPS[0], (126, 25), "no BOT label"),
+    (CAPS[0], MIM, "no MIM units"),
 ])
 def test_gds_lacking_labels_or_gates_exits_2(built, tmp_path, cell, layer, what):
     gds = edited(built / f"{cell}.gds", tmp_path / "stripped.gds", clear_layer(layer))
@@ -490,6 +741,27 @@ def test_b_label_on_no_net_fails(built, tmp_path):
     gds = edited(built / f"{SWEEP[0]}.gds", tmp_path / "b.gds", move_text((8, 25), 0, 100000))
     rc, out = run_check(gds)
     assert (rc, messages(out)) == (1, ["dummy fingers not checked: label B is on no net"]), out
+
+
+def drop_one_end(ly, top):
+    """Edit: the first body's top GatPoly end erased."""
+    end = res_bodies(ly, top)[0][1][1]
+    li = ly.find_layer(*GATPOLY)
+    kept = db.Region(top.begin_shapes_rec(li)).merged() - db.Region(end)
+    top.shapes(li).clear()
+    top.shapes(li).insert(kept)
+
+
+def test_res_body_with_one_end_exits_2(built, tmp_path):
+    gds = edited(built / f"{RES[0]}.gds", tmp_path / "end.gds", drop_one_end)
+    rc, out = run_check(gds)
+    assert rc == 2 and "resistor body at x 0.000 um touches 1 GatPoly end(s), not 2" in out, out
+
+
+def test_res_b_label_on_no_net_fails(built, tmp_path):
+    gds = edited(built / f"{RES[0]}.gds", tmp_path / "b.gds", move_text((8, 25), 0, 100000))
+    rc, out = run_check(gds)
+    assert (rc, messages(out)) == (1, ["dummy units not checked: label B is on no net"]), out
 
 
 def test_unknown_prefix_exits_2(built, tmp_path):
@@ -523,7 +795,15 @@ def patched_build(tmp_path, patch, cells=None):
     if cells:
         env["FL_CELLS"] = " ".join(cells)
     run_all([(magic_cmd(tmp_path / "magic" / "gen.tcl"), env)], tmp_path)
-    return tmp_path / "build" / "gds"
+    gds = tmp_path / "build" / "gds"
+    if any(gds.glob("res_array_*.gds")):
+        add_extblock(tmp_path / "magic", gds)
+    return gds
+
+
+def verdicts(stdout):
+    """{cell: defect messages} of a many-file run; [] for PASS."""
+    return {line.split(": ", 1)[0]: messages(line) for line in stdout.strip().splitlines()}
 
 
 @pytest.mark.parametrize("patch, expected", [
@@ -540,12 +820,33 @@ def test_fault_patch_is_caught(tmp_path, patch, expected):
 
 def test_mirror_dummy_patch_fails_mirrors_only(tmp_path):
     gds = patched_build(tmp_path, "mirror_dummy_removed")
-    for cell in SWEEP + MIRRORS + DACS:
-        rc, out = run_check(gds / f"{cell}.gds")
+    rc, out = run_check(*(gds / f"{cell}.gds" for cell in ALL))
+    got = verdicts(out)
+    assert rc == 1 and sorted(got) == sorted(ALL), out
+    for cell in ALL:
         if cell in MIRRORS:
-            msgs = messages(out)
-            assert rc == 1 and len(msgs) == 4, out
+            assert len(got[cell]) == 4, out
             assert all(re.fullmatch(r"dummy finger missing: row [12] \(.*\) (left|right)", m)
-                       for m in msgs), out
+                       for m in got[cell]), out
         else:
-            assert (rc, out.strip()) == (0, f"{cell}: PASS")
+            assert got[cell] == [], out
+
+
+# res: both ends of the row lose their dummy; cap: every ring position its unit.
+@pytest.mark.parametrize("patch, kind, pattern, count", [
+    ("res_dummy_removed", RES,
+     r"dummy unit missing: row 1 \(y \S+ um\) (left|right) \(ends on \S+ / \S+\)", 2),
+    ("cap_dummy_ring_removed", CAPS,
+     r"dummy ring missing: (\d+) of \d+ ring units not dummies \(row 1 col 1 on T.*\)", 1),
+], ids=["res_dummy_removed", "cap_dummy_ring_removed"])
+def test_array_fault_patch_fails_its_kind_only(tmp_path, patch, kind, pattern, count):
+    gds = patched_build(tmp_path, patch)
+    rc, out = run_check(*(gds / f"{cell}.gds" for cell in ALL))
+    got = verdicts(out)
+    assert rc == 1 and sorted(got) == sorted(ALL), out
+    for cell in ALL:
+        if cell in kind:
+            assert len(got[cell]) == count, out
+            assert all(re.fullmatch(pattern, m) for m in got[cell]), out
+        else:
+            assert got[cell] == [], out
