@@ -21,6 +21,7 @@ Tools the project needs, on PATH:
 ## Status
 - Release 1 step 1: guard_ring and diffpair_cc (6 sizes) with DRC, LVS, extraction, offset and gm rows, layout check and its faults.
 - Release 1 step 2: mirror_cas (6 sizes) and dac_unit (3 sizes) with ratio, compliance, Rout, unit current, sigma and settling rows.
+- Release 1 step 3: res_array (3 sizes) and cap_array (3 sizes, one a 5-bit trim bank) with value, matching and bank rows; the cap unit value row is open (out of reach as written, 3 recorded attempts).
 - Datasheets: docs/datasheets/; run records: runs/.
 - Everything not built yet, and every unmet row, stands in signoff/pending; CI prints that list.
 

@@ -17,7 +17,7 @@ Open rows also stand in signoff/pending.
 | DR7 | no overload or start-up recovery for a conditionally stable loop | overload bench; fault overload_detector_dead | Release 3 (fanloop:bench:overload) |
 | DR8 | no cold slow corner | ss_cold in every configuration: signoff/adcsf.limits.toml (locked) and signoff/primitives.toml; `signoff run signoff/primitives.toml` runs every primitive row there (pair gm, mirror ratio, compliance and Rout, DAC1 unit current, Rout and settling) | answered here for the primitives; leaf blocks in Release 2 |
 | DR9 | transimpedance lost about 0.75 dB to current division | Release 3 tran (pin-current Zt) and a hand-calculation test at tt | Release 3 (adcsf:spec:zt) |
-| DR10 | the STF-to-fs/2 row had no budget | behavioural budget re-check; stf at every corner | Release 3 (fanloop:study:budget_recheck) |
+| DR10 | the STF-to-fs/2 row had no budget | 5-bit trim bank cap_array_u5_10x8_bank5: LSB 1.31 % of the bank, every bit within 0.70 % of its weight at every corner (rows cap_bank_lsb, cap_bank_steps; runs/2026-12-20-primitives-release1.md); behavioural budget re-check; stf at every corner | trim bank answered here; the budget in Release 3 (fanloop:study:budget_recheck) |
 | DR11 | DAC1 sigma 0.2 % and OTA1 HD3 shared one distortion line | dac_unit Monte Carlo row dac1_unit_sigma (<= 0.1 %, 100 fixed seeds: 0.050 %, runs/2026-12-20-primitives-65d4b62.md) and its Pelgrom test (tests/test_pelgrom.py); behavioural 1,000-draw check; release-time top run of 5 seeds | unit sigma answered here; the distortion line in Release 3 (fanloop:study:budget_recheck) |
 
 ## Second review (issue 6, R2.1-R2.5)
