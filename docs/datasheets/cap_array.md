@@ -28,7 +28,7 @@ The kit's model card (capacitors_mod.lib, cmim_core; cornerCAP.lib), as analysis
 - Bank steps: every bit within 2 % of its weight (2^k units of C(F)/45); LSB at most 2 % of the bank.
 
 ## Figures
-See runs/2026-12-20-primitives-release1.md for the run (command, commit, date) and its full table.
+From `rm -rf build && make gen && signoff run signoff/primitives.toml` at commit f9c7166, 2026-12-20 (runs/2026-12-20-primitives-release1.md, the full table); extracted netlists (parasitics rc).
 
 | Row | Limit | Measured | Where | Status |
 |---|---|---|---|---|

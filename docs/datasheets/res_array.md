@@ -27,7 +27,7 @@ The kit's model card (resistors_mod.lib, r3_cmc; cornerRES.lib), as analysis/pas
 - The matching formula's form was fitted first to a schematic Monte Carlo of four unit sizes (60 fixed seeds each, ngspice): 1/5 um 0.849 %, 2/20 0.283 %, 4/5 0.379 %, 1/20 0.434 %, against 0.831, 0.264, 0.367 and 0.406 % from the formula.
 
 ## Figures
-See runs/2026-12-20-primitives-release1.md for the run (command, commit, date) and its full table.
+From `rm -rf build && make gen && signoff run signoff/primitives.toml` at commit f9c7166, 2026-12-20 (runs/2026-12-20-primitives-release1.md, the full table); extracted netlists (parasitics rc).
 
 | Row | Limit | Measured | Where | Status |
 |---|---|---|---|---|
