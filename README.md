@@ -16,7 +16,7 @@ Magic Tcl layout primitives for IHP SG13G2 (1.2 V CMOS), and the ADCSF1-4 modula
 
 Tools the project needs, on PATH:
 - `signoff`: the project's sign-off (DRC, LVS, extraction, specification rows over corners and mismatch, faults). Its last line is the verdict; only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure stands in signoff/pending.
-- Magic 8.3 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, KLayout, ngspice 45, Python 3 with the packages in requirements.txt.
+- Magic 8.3 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, KLayout, ngspice 45, Python 3 with the packages in requirements.txt (pytest, klayout: the only ones the project imports).
 
 ## Status
 - Release 1 step 1: guard_ring and diffpair_cc (6 sizes) with DRC, LVS, extraction, offset and gm rows, layout check and its faults.
