@@ -61,6 +61,20 @@ Against the hand calculations (same run, tt; the tests tests/test_pelgrom.py and
 - The 1 % settling time (0.49 ns at tt) is about 3 tau after the edge: the gate edge couples about 4 Iu through the switches' overlap for the edge's 50 ps, then X2 relaxes.
 - Output resistance is lowest at ss_hot (2.6 MOhm), where the source has the least saturation margin.
 
+## DAC2-5 units
+From `rm -rf build && make gen && signoff run signoff/primitives.toml` at commit ec75b6b, 2026-12-20 (runs/2026-12-20-primitives-ec75b6b.md); bench benches/dac_small.sp (two units of each size, each pair on its own replica reference branch, as for DAC1).
+
+| Row | Limit | Measured | Where | Status |
+|---|---|---|---|---|
+| 8.57 uA unit sigma, 100 fixed seeds | at most 1 % | 0.184 % | tt | met |
+| 4.29 uA unit sigma, 100 fixed seeds | at most 1 % | 0.229 % | tt | met |
+| 8.57 uA unit settling to 1 % | at most 0.8 ns | 0.31-0.56 ns | ss_cold worst | met |
+| 4.29 uA unit settling to 1 % | at most 0.8 ns | 1.55-1.65 ns | ff_hot worst | missed |
+| 4.29 uA unit settling, 2 pF on the bias line | at most 0.8 ns | 0.34-0.80 ns | ff_cold worst (0.803) | missed |
+- Why the 4.29 uA unit is slow: the switch edge kicks the shared bias line (VBP = VBC) by about 4 mV, and a bare diode reference at 4.29 uA brings it back slowly; with 2 pF on the line it settles within 0.8 ns at six corners of seven.
+- Attempt 1 (switch 1/0.13 um in place of 2/0.13 um): 1.72 ns, worse; not kept.
+- Both rows stand open in signoff/pending; the DAC block (Release 2) owns the bias line's decoupling, and the unit's cascode (4/1 um x 4) can be sized for more gm at 4.29 uA.
+
 ## Layout
 dac_unit_17p14u and dac_unit_8p57u, from build/gds by `klayout -zz -r docs/picture.py` at commit 65d4b62:
 
@@ -68,7 +82,7 @@ dac_unit_17p14u and dac_unit_8p57u, from build/gds by `klayout -zz -r docs/pictu
 ![dac_unit_8p57u](dac_unit_8p57u.png)
 
 ## Not done
-- DAC2-5 units have DRC, LVS and extraction but no bench: their sigma (target 1 %) and settling are not simulated.
+- The DAC2-5 unit currents are placeholders (1/2 and 1/4 of DAC1) until the Release 3 coefficient synthesis sets them.
 - The bias (VBP from a replica reference, VBC = VBP) is ideal-sourced in the bench by IREF and kit devices; the DAC block's own bias is Release 2, and it must reproduce this reference branch to keep the unit current within the +-1 % Zt line.
 - The DAC1 cell is wide (135 x 29 um): the 15 um source fingers set the row length, and the short cascode and switch rows leave area unused beside them.
 - Dummy fingers of the 15 um source rows are full size (15 um each).
