@@ -1,5 +1,4 @@
 """RC hand calculation of the DAC unit's settling (analysis/settle.py) against the transient."""
-import subprocess
 import sys
 from pathlib import Path
 
@@ -7,7 +6,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "analysis"))
+sys.path.insert(0, str(ROOT / "tests"))
 import settle  # noqa: E402
+import simrun  # noqa: E402
 
 FIXTURE = ROOT / "tests/fixtures/x2_node.spice"
 
@@ -77,15 +78,8 @@ def test_tau_by_hand():
 
 def test_transient_tail_agrees_with_rc():
     # dac1_settle at tt on the extracted unit: its tail time constant against C(X2) x Vsd / Iu.
-    out = ROOT / "build" / "settle_check"
-    run = subprocess.run(["signoff", "sim", "signoff/primitives.toml", "dac1_settle", "--corner", "tt", "--out", str(out)],
-                         cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert run.returncode == 0, run.stdout + run.stderr
-    printed = {}
-    for line in (out / "spec" / "dac1_settle" / "tt" / "run.log").read_text().splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=":
-            printed[words[0]] = float(words[2])
+    out, _, text = simrun.sim("dac1_settle", ROOT / "build" / "settle_check", corner="tt")
+    printed = {name: float(value) for name, value in text.items()}
     vsd = printed["vsd_sw_mv"] * 1e-3
     parts = settle.node_capacitance(out / "netlists" / "dac_unit_17p14u.spice", "X2", settle.kit_pmos(),
                                     1.2 - 0.6 - vsd, "SWP")

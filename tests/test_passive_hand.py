@@ -1,6 +1,4 @@
 """Hand calculations of the rppd and cap_cmim units (analysis/passives.py) against signoff's runs."""
-import csv
-import subprocess
 import sys
 from pathlib import Path
 
@@ -8,7 +6,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "analysis"))
+sys.path.insert(0, str(ROOT / "tests"))
 import passives  # noqa: E402
+import simrun  # noqa: E402
 
 # Each corner of signoff/primitives.toml as (resistor or capacitor corner, temperature).
 CORNERS = {"tt": ("typ", 27), "ss_hot": ("wcs", 85), "ss_cold": ("wcs", -40), "ff_cold": ("bcs", -40),
@@ -78,13 +78,8 @@ def test_value_not_arithmetic_fails():
 
 
 def run_bench(bench):
-    out = ROOT / "build" / "passive_check" / bench
-    run = subprocess.run(["signoff", "sim", "signoff/primitives.toml", bench, "--out", str(out)],
-                         cwd=ROOT, capture_output=True, text=True, timeout=900)
-    # Exit 1 is a row that misses its limit (the run itself is whole); anything else failed.
-    assert run.returncode in (0, 1) and "Not a sign-off." in run.stdout, run.stdout + run.stderr
-    with open(out / "spec" / "values.csv") as handle:
-        return out, list(csv.DictReader(handle))
+    out, rows, _ = simrun.sim(bench, ROOT / "build" / "passive_check" / bench)
+    return out, rows
 
 
 def test_rppd_runs_agree_with_hand():

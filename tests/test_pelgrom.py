@@ -1,8 +1,6 @@
 """Pelgrom hand calculation (analysis/pelgrom.py) and the Monte Carlo offset rows."""
-import csv
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,7 +8,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "analysis"))
+sys.path.insert(0, str(ROOT / "tests"))
 import pelgrom  # noqa: E402
+import simrun  # noqa: E402
 
 KIT = {"nmos": {"delvto_mm": 0.0039, "factuo_mm": 0.005, "dw_mm": 4e-9, "dl_mm": 2e-9},
        "pmos": {"delvto_mm": 0.0022, "factuo_mm": 0.0033, "dw_mm": 4e-9, "dl_mm": 2e-9}}
@@ -66,20 +66,9 @@ def test_bad_size_fails():
 
 
 def monte_carlo(bench):
-    """The bench's rows at tt from `signoff sim` (the rows' fixed seeds), on the extracted cells,
-    and the figures its nominal tt run printed."""
-    out = ROOT / "build" / "pelgrom" / bench
-    run = subprocess.run(["signoff", "sim", "signoff/primitives.toml", bench, "--corner", "tt", "--out", str(out)],
-                         cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert run.returncode == 0, run.stdout + run.stderr
-    with open(out / "spec" / "values.csv") as handle:
-        rows = {row["row"]: float(row["value"]) for row in csv.DictReader(handle)}
-    printed = {}
-    for line in (out / "spec" / bench / "tt" / "run.log").read_text().splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=":
-            printed[words[0]] = words[2]
-    return rows, printed
+    """The bench's rows at tt (the rows' fixed seeds) on the extracted cells, and its printed figures."""
+    _, rows, printed = simrun.sim(bench, ROOT / "build" / "pelgrom" / bench, corner="tt")
+    return {row["row"]: float(row["value"]) for row in rows}, printed
 
 
 @pytest.mark.parametrize("bench,mos,side", [("pair_n", "nmos", "n"), ("pair_p", "pmos", "p")])
