@@ -18,8 +18,9 @@ Rule set by the top cell's name prefix:
   cap_array_    cap_cmim units (MIM), no guard ring
 Transistor cells: a closed, strapped guard ring of the tap type its gates need
 (pSD gates: ntap in NWell without pSD; others: ptap in pSD, out of NWell);
-every row starts and ends with a dummy (gate on net B) and holds no other;
-in every sided row each other finger has one side, the side centroids
+every row starts and ends with a dummy (gate on net B) and holds no other,
+each end dummy at the row's finger pitch (the median spacing of its other
+fingers) and of their gate size; in every sided row each other finger has one side, the side centroids
 coincide in x per row and in x and y over the cell.
 res_array: a closed, strapped ptap ring around every body; every row of
 bodies starts and ends with a dummy (both GatPoly ends on net B) and holds no
@@ -38,6 +39,10 @@ import klayout.db as db
 # Limits, um.
 CENTROID_TOL_UM = 0.01     # side centroid match, whole cell (x, y) and per row (x)
 FLOAT_EPS_UM = 1e-9        # float noise, not a tolerance
+# An end dummy sits at its row's finger pitch and has the row's gate size;
+# one moved further out no longer gives the end finger a neighbour's edge.
+DUMMY_PITCH_TOL_UM = 0.05  # dummy to its neighbour against the row's pitch
+DUMMY_SIZE_TOL_UM = 0.005  # dummy gate width and length against the row's (one grid step)
 
 # GDS layers (layer, datatype) written by Magic for IHP SG13G2.
 ACTIV = (1, 0)
@@ -402,6 +407,46 @@ def check_dummies(cell, rows):
         for finger in f[1:-1]:
             if is_dummy(finger):
                 out.append(f"dummy finger inside {label} at x {x_of(cell, finger)} um")
+        out += check_dummy_place(cell, label, f)
+    return out
+
+
+def median(values):
+    v = sorted(values)
+    n = len(v)
+    return v[n // 2] if n % 2 else (v[n // 2 - 1] + v[n // 2]) / 2
+
+
+def check_dummy_place(cell, label, f):
+    """End dummies at the row's pitch and with its gate size (inner fingers' medians)."""
+    inner = f[1:-1]
+    if len(inner) < 1:
+        return []
+    out = []
+    x = [cell.um(g["poly"].bbox().center().x) for g in f]
+    size = lambda g: (cell.um(g["poly"].bbox().width()), cell.um(g["poly"].bbox().height()))
+    gaps = {"left": x[1] - x[0], "right": x[-1] - x[-2]}
+    if len(inner) >= 2:
+        pitch = median([b - a for a, b in zip(x[1:-2], x[2:-1])])
+    elif is_dummy(f[0]) and is_dummy(f[-1]) and abs(gaps["left"] - gaps["right"]) > DUMMY_PITCH_TOL_UM + FLOAT_EPS_UM:
+        # one inner finger: no pitch to hold the dummies to, but their gaps must agree
+        out.append(f"dummy finger off pitch: {label} (gaps {gaps['left']:.3f} and {gaps['right']:.3f} um)")
+        pitch = None
+    else:
+        pitch = None
+    length = median([size(g)[0] for g in inner])
+    width = median([size(g)[1] for g in inner])
+    for end, k in (("left", 0), ("right", -1)):
+        finger, gap = f[k], gaps[end]
+        if not is_dummy(finger):
+            continue
+        if pitch is not None and abs(gap - pitch) > DUMMY_PITCH_TOL_UM + FLOAT_EPS_UM:
+            out.append(f"dummy finger off pitch: {label} {end} "
+                       f"({gap:.3f} um from its neighbour, pitch {pitch:.3f} um)")
+        dl, dw = size(finger)
+        if abs(dl - length) > DUMMY_SIZE_TOL_UM + FLOAT_EPS_UM or abs(dw - width) > DUMMY_SIZE_TOL_UM + FLOAT_EPS_UM:
+            out.append(f"dummy finger size differs: {label} {end} "
+                       f"({dw:.3f} x {dl:.3f} um against {width:.3f} x {length:.3f} um)")
     return out
 
 

@@ -497,6 +497,40 @@ def test_unequal_gate_area_fails(built, tmp_path, k, expected):
     assert (rc, messages(out)) == (1, [expected]), out
 
 
+# ---- end dummies at the row's pitch and gate size ------------------------------
+# The top row's left dummy (k = 0) moves in x: 50 nm off the pitch passes, 51 nm
+# fails, outwards and inwards.  Its Activ loses 5 nm of height (passes) or 6 nm.
+
+OFF_PITCH = re.compile(r"dummy finger off pitch: row 1 \(y \S+ um\) left "
+                       r"\((\S+) um from its neighbour, pitch (\S+) um\)")
+
+
+@pytest.mark.parametrize("dx, fails", [(-50, False), (50, False), (-51, True), (51, True)])
+def test_dummy_pitch_limit(built, tmp_path, dx, fails):
+    gds = edited(built / f"{SWEEP[0]}.gds", tmp_path / "pitch.gds", shift_piece(GATPOLY, dx, 0, k=0))
+    rc, out = run_check(gds)
+    msgs = messages(out)
+    if not fails:
+        assert (rc, msgs) == (0, []), out
+        return
+    assert rc == 1 and len(msgs) == 1, out
+    match = OFF_PITCH.fullmatch(msgs[0])
+    assert match, out
+    assert abs(float(match[1]) - float(match[2]) + dx / 1000) < 0.0015, out
+
+
+@pytest.mark.parametrize("d, fails", [(5, False), (6, True)])
+def test_dummy_size_limit(built, tmp_path, d, fails):
+    gds = edited(built / f"{SWEEP[0]}.gds", tmp_path / "size.gds", trim_top(0, d))
+    rc, out = run_check(gds)
+    msgs = messages(out)
+    if not fails:
+        assert (rc, msgs) == (0, []), out
+        return
+    assert rc == 1 and len(msgs) == 1 and msgs[0].startswith("dummy finger size differs: row 1 "), out
+    assert msgs[0].endswith(" left (1.994 x 0.500 um against 2.000 x 0.500 um)"), out
+
+
 # ---- res_array ---------------------------------------------------------------
 
 RES_ROW = "row 1 (y -2.500..2.500 um)"   # RES_4 and RES[0]: units at x 0, 1.8 ... 9 um
@@ -810,6 +844,7 @@ def verdicts(stdout):
     ("ring_removed", "guard ring missing"),
     ("dummy_removed", "dummy finger missing"),
     ("centroid_broken", "centroid broken"),
+    ("dummy_off_pitch", "dummy finger off pitch"),
 ])
 def test_fault_patch_is_caught(tmp_path, patch, expected):
     gds = patched_build(tmp_path, patch, [SWEEP[1]])

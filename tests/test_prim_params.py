@@ -1,24 +1,12 @@
 """Parameter checks and the centroid pattern of the primitive procs (tclsh, no Magic)."""
-import os
-import subprocess
-import tempfile
-from pathlib import Path
-
 import pytest
+from tclrun import tcl as run_tcl
 
-ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ["magic/lib/rules.tcl", "magic/lib/draw.tcl", "magic/lib/guard_ring.tcl", "magic/prim/diffpair_cc.tcl"]
 
 
 def tcl(body):
-    script = "".join(f"source {ROOT / s}\n" for s in SOURCES) + body
-    with tempfile.NamedTemporaryFile("w", suffix=".tcl", delete=False) as handle:
-        handle.write(script)
-    try:
-        run = subprocess.run(["tclsh", handle.name], capture_output=True, text=True, timeout=30)
-    finally:
-        os.unlink(handle.name)
-    return run.returncode, run.stdout.strip(), run.stderr.strip()
+    return run_tcl(SOURCES, body)
 
 
 def check(params):

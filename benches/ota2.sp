@@ -1,0 +1,142 @@
+ota2 in integrators 2 to 4: loop gain, common-mode loop, CMFB step and bias
+* Loads of the first estimate of the loop values, a side: 10 kOhm from the
+* previous stage (a source at VCM), C2 (1.35 to 3.78 pF, the parameter c2)
+* from each output to the opposite summing node, as a fixed part, the MODE
+* section (C/2) and a 6-bit trim section of C/2 at code 32, each section
+* switched on the OTA-output side (benches/integrator.lib); 10 kOhm into the
+* next virtual ground and 0.2 pF of wiring.  sw = 0 takes the
+* gates' parasitics away.  Probes, servo and figures as in benches/ota1.sp.
+.param c2 = 3.78p
+.param sw = 1
+.param iref = 10u
+Vsup vdd 0 {vdd}
+Vota vddo 0 {vdd}
+Vcm vcm 0 0.6
+Vcmo vcmo 0 dc 0.6 pulse(0.6 0.65 20n 0.1n 0.1n 1 2)
+Iref vdd iref {iref}
+
+* previous stage
+Rip vcm inp 10k
+Rin vcm inn 10k
+* C2: fixed part, MODE section on, trim code 32 (bit 5 on)
+Cfp fp inn {c2 / 2 - 32 * c2 / 126}
+Cfn fn inp {c2 / 2 - 32 * c2 / 126}
+XMp inn fp vdd 0 vdd 0 switched_cap c={c2 / 2} on=1 gates={sw}
+XMn inp fn vdd 0 vdd 0 switched_cap c={c2 / 2} on=1 gates={sw}
+XT5p inn fp vdd 0 vdd 0 switched_cap c={32 * c2 / 126} on=1 gates={sw}
+XT5n inp fn vdd 0 vdd 0 switched_cap c={32 * c2 / 126} on=1 gates={sw}
+XT4p inn fp 0 vdd vdd 0 switched_cap c={16 * c2 / 126} on=0 gates={sw}
+XT4n inp fn 0 vdd vdd 0 switched_cap c={16 * c2 / 126} on=0 gates={sw}
+XT3p inn fp 0 vdd vdd 0 switched_cap c={8 * c2 / 126} on=0 gates={sw}
+XT3n inp fn 0 vdd vdd 0 switched_cap c={8 * c2 / 126} on=0 gates={sw}
+XT2p inn fp 0 vdd vdd 0 switched_cap c={4 * c2 / 126} on=0 gates={sw}
+XT2n inp fn 0 vdd vdd 0 switched_cap c={4 * c2 / 126} on=0 gates={sw}
+XT1p inn fp 0 vdd vdd 0 switched_cap c={2 * c2 / 126} on=0 gates={sw}
+XT1n inp fn 0 vdd vdd 0 switched_cap c={2 * c2 / 126} on=0 gates={sw}
+XT0p inn fp 0 vdd vdd 0 switched_cap c={c2 / 126} on=0 gates={sw}
+XT0n inp fn 0 vdd vdd 0 switched_cap c={c2 / 126} on=0 gates={sw}
+
+* next stage
+R2p fp vcm 10k
+R2n fn vcm 10k
+Cwp fp 0 0.2p
+Cwn fn 0 0.2p
+
+* probes
+Vpp outp fp dc 0 ac 0
+Vpn outn fn dc 0 ac 0
+Ipp 0 outp dc 0 ac 0
+Ipn 0 outn dc 0 ac 0
+
+* DC servo, open at every .ac frequency
+Eo eo 0 fp fn 1
+Lo eo m 1G
+Ro m 0 1
+Gp vcm inn m 0 1m
+Gn vcm inp m 0 -1m
+
+Xdut inp inn outp outn fp fn vcmo iref vddo 0 ota2
+.nodeset v(outp)=0.6 v(outn)=0.6 v(fp)=0.6 v(fn)=0.6 v(inp)=0.6 v(inn)=0.6
+.control
+set num_threads=1
+op
+let idd_ma = -i(vota) * 1e3
+let out_cm_mv = ((v(outp) + v(outn)) / 2 - v(vcmo)) * 1e3
+echo "idd_ma = $&idd_ma"
+echo "out_cm_mv = $&out_cm_mv"
+echo "margin: margin_mv"
+show all : vds vdss ids
+echo "margin: end"
+
+* differential loop: voltage, then current injection
+alter @vpp[acmag] = 0.5
+alter @vpn[acmag] = -0.5
+ac dec 50 1e3 10e9
+let vd1 = v(outp) - v(outn)
+let id1 = i(vpp) - i(vpn)
+let adb = db(vd1 / (v(inp) - v(inn)))
+set dmplot = $curplot
+alter @vpp[acmag] = 0
+alter @vpn[acmag] = 0
+alter @ipp[acmag] = 0.5
+alter @ipn[acmag] = -0.5
+ac dec 50 1e3 10e9
+let vd2 = v(outp) - v(outn)
+let id2 = i(vpp) - i(vpn)
+let t = -1 / (1 - 1 / (2 * ({$dmplot}.id1 * vd2 - {$dmplot}.vd1 * id2) + {$dmplot}.vd1 + id2))
+let tdb = db(t)
+let tph = 180 / pi * cph(t)
+meas ac fc when tdb=0 fall=1
+set fcs = "$&fc"
+meas ac ph find tph at=$fcs
+meas ac a1k find {$dmplot}.adb at=1e3
+meas ac afc find {$dmplot}.adb at=$fcs
+let phw = ph - 360 * floor((ph + 180) / 360)
+let pm_deg = 180 - abs(phw)
+let fc_mhz = fc / 1e6
+let dc_loop_gain_db = a1k - afc
+echo "fc_mhz = $&fc_mhz"
+echo "pm_deg = $&pm_deg"
+echo "dc_loop_gain_db = $&dc_loop_gain_db"
+
+* common-mode loop
+alter @ipp[acmag] = 0
+alter @ipn[acmag] = 0
+alter @vpp[acmag] = 0.5
+alter @vpn[acmag] = 0.5
+ac dec 50 1e3 10e9
+let vc1 = v(outp) + v(outn)
+let ic1 = i(vpp) + i(vpn)
+set cmplot = $curplot
+alter @vpp[acmag] = 0
+alter @vpn[acmag] = 0
+alter @ipp[acmag] = 0.5
+alter @ipn[acmag] = 0.5
+ac dec 50 1e3 10e9
+let vc2 = v(outp) + v(outn)
+let ic2 = i(vpp) + i(vpn)
+let tc = -1 / (1 - 1 / (2 * ({$cmplot}.ic1 * vc2 - {$cmplot}.vc1 * ic2) + {$cmplot}.vc1 + ic2))
+let tcdb = db(tc)
+let tcph = 180 / pi * cph(tc)
+meas ac cfc when tcdb=0 fall=1
+set cfcs = "$&cfc"
+meas ac cmph find tcph at=$cfcs
+let cphw = cmph - 360 * floor((cmph + 180) / 360)
+let cm_pm_deg = 180 - abs(cphw)
+let cm_fc_mhz = cfc / 1e6
+echo "cm_fc_mhz = $&cm_fc_mhz"
+echo "cm_pm_deg = $&cm_pm_deg"
+
+* CMFB step
+alter @ipp[acmag] = 0
+alter @ipn[acmag] = 0
+tran 20p 300n
+let cm = (v(outp) + v(outn)) / 2
+meas tran cm0 avg cm from=10n to=19n
+meas tran cm1 avg cm from=280n to=300n
+let err = abs(cm - cm1) / abs(cm1 - cm0)
+meas tran tlast when err=0.01 fall=last
+let cm_settle_ns = (tlast - 20n) * 1e9
+echo "cm_settle_ns = $&cm_settle_ns"
+.endc
+.end
