@@ -1,5 +1,6 @@
 """The OTA benches' own measurements against a second simulation or a second
 method, once, at tt on the schematics (tests/fixtures/ota_cross.toml)."""
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -40,7 +41,7 @@ def test_hd3_integral_matches_fourier(tmp_path):
     assert 1 in rows and 3 in rows, log[-3000:]
     fundamental, third = rows[1][0], rows[3][1]
     assert printed["out_peak_v"] == pytest.approx(fundamental, rel=0.01)
-    assert printed["hd3_dbc"] == pytest.approx(20 * __import__("math").log10(third), abs=1.0)
+    assert printed["hd3_dbc"] == pytest.approx(20 * math.log10(third), abs=1.0)
 
 
 def test_margin_matches_the_devices(tmp_path):
@@ -63,6 +64,16 @@ def test_margin_matches_the_devices(tmp_path):
     named, _ = sim("by_name", tmp_path / "a", tmp_path / "cross.toml")
     parsed, _ = sim("ota1", tmp_path / "b", tmp_path / "cross.toml")
     assert parsed["margin_mv"] == pytest.approx(named["least_mv"], abs=0.5)
+
+
+def test_open_loop_gain_matches_hand_calculation(tmp_path):
+    """A0 = gm1 (r_cascoded || r3 || r4) x gm5 (r5 || r6 || 10 kOhm), each from the devices' own gm and gds."""
+    p, _ = sim("ota1_gain", tmp_path)
+    r_cascoded = p["gmc"] / (p["gdsc"] * p["gds1"])
+    r1 = 1 / (1 / r_cascoded + p["gds3"] + p["gds4"])
+    r2 = 1 / (p["gds5"] + p["gds6"] + 1 / 10e3)
+    hand_db = 20 * math.log10(p["gm1"] * r1 * p["gm5"] * r2)
+    assert p["gain_1k_db"] == pytest.approx(hand_db, abs=1.5)
 
 
 # The issue asks that the probe agree with an open-loop .ac within 0.5 dB and

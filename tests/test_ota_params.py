@@ -37,16 +37,16 @@ def test_cells_and_ports():
 
 
 def test_resistor_units_chain_in_series():
-    rc, out, err = tcl("foreach d [fl::ota_res RX A B {1 2 3}] { puts [lindex $d 2] }\n")
+    rc, out, err = tcl("foreach d [fl::ota_res XRX A B {1 2 3}] { puts [lindex $d 2] }\n")
     assert rc == 0, err
-    assert out.splitlines() == ["A RX_2 VSS", "RX_2 RX_3 VSS", "RX_3 B VSS"]
+    assert out.splitlines() == ["A XRX_2 VSS", "XRX_2 XRX_3 VSS", "XRX_3 B VSS"]
 
 
 def test_pfc_only_in_ota1(tmp_path):
     rc, _, err = tcl(f"foreach p $fl::ota_sizes {{ fl::ota_spice $p {tmp_path} }}\n")
     assert rc == 0, err
     spice = {c: (tmp_path / "spice" / f"{c}.spice").read_text() for c in ("ota1", "ota2", "ota5")}
-    assert "CPA XB PA cap_cmim" in spice["ota1"] and "CPB XA PB cap_cmim" in spice["ota1"]
-    assert "CPA " not in spice["ota2"] and "CPA " not in spice["ota5"]
+    assert "XCPA XB PA cap_cmim" in spice["ota1"] and "XCPB XA PB cap_cmim" in spice["ota1"]
+    assert "XCPA " not in spice["ota2"] and "XCPA " not in spice["ota5"]
     for text in spice.values():
         assert text.splitlines()[1].split()[2:] == ["INP", "INN", "OUTP", "OUTN", "SENSEP", "SENSEN", "VCM", "IREF", "VDD", "VSS"]

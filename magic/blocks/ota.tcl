@@ -108,15 +108,15 @@ proc fl::ota_devices {p} {
     lappend out [list XC4 $pm {DC2 DC2 VDD VDD} [list 10 $cmfb_load_length $cmfb_diode_fingers]]
     # passives: MIM top plate first, rppd units in series
     foreach side {A B} o {OUTP OUTN} other {B A} in {INP INN} sense {SENSEP SENSEN} {
-        lappend out {*}[fl::ota_res RZ$side Z$side $o $zero_res]
-        lappend out [list CC$side cap_cmim [list X$side Z$side] $compensation]
-        lappend out {*}[fl::ota_res RB$side VBN G$side $bias_res]
-        lappend out [list CAC$side cap_cmim [list G$side X$side] $coupling]
-        lappend out {*}[fl::ota_res RS$side $sense CMS $sense_res]
-        lappend out [list CS$side cap_cmim [list CMS $sense] $sense_cap]
+        lappend out {*}[fl::ota_res XRZ$side Z$side $o $zero_res]
+        lappend out [list XCC$side cap_cmim [list X$side Z$side] $compensation]
+        lappend out {*}[fl::ota_res XRB$side VBN G$side $bias_res]
+        lappend out [list XCAC$side cap_cmim [list G$side X$side] $coupling]
+        lappend out {*}[fl::ota_res XRS$side $sense CMS $sense_res]
+        lappend out [list XCS$side cap_cmim [list CMS $sense] $sense_cap]
         if {$pfc ne ""} {
-            lappend out {*}[fl::ota_res RP$side $in P$side $pfc_res]
-            lappend out [list CP$side cap_cmim [list X$other P$side] $pfc]
+            lappend out {*}[fl::ota_res XRP$side $in P$side $pfc_res]
+            lappend out [list XCP$side cap_cmim [list X$other P$side] $pfc]
         }
     }
     return $out

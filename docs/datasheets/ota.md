@@ -1,0 +1,157 @@
+# Integrator OTA: ota1, ota2, ota5
+
+The integrator OTA is a two-stage fully differential amplifier for the active-RC integrators of ADCSF1-4.
+The first stage is an nmos pair with nmos cascodes, a tail source and pmos loads.
+The second stage is a push-pull common-source stage: its pmos device takes the first-stage output directly and its nmos device takes it through a coupling capacitor, biased through a large rppd resistor, as the reference's section IV-C describes.
+Miller capacitors with a zero resistor (Rpz) compensate the differential loop.
+ota1 adds positive-feedback capacitors (Cpf with Rpf) from each input to the opposite first-stage output.
+In common mode that path bypasses the first inverting stage, so the loop through the integrating capacitors turns negative at high frequency, which the mixer's large capacitance at integrator 1's input otherwise makes unstable.
+
+The CMFB senses the output common mode with rppd resistors and MIM capacitors on SENSEP and SENSEN, compares it with VCM in an nmos pair with diode loads, and steers a part of the first-stage loads.
+The rest of the loads is a fixed pmos mirror whose reference branch has a copy of the input device (gate on VCM) above its tail mirror, so the fixed load current follows the tail current over the corners and the CMFB only trims the difference.
+The integrator ties SENSEP to OUTP and SENSEN to OUTN; the benches tie them on the far side of the loop-gain probes, so the common-mode probe breaks the CMFB loop too.
+
+We use an nmos input pair with its tail in saturation because the summing node sits at 0.6 V.
+At ss_cold (1.08 V, -40 C) the pair runs near gm/Id 20, where its Vgs is about 0.44 V, which leaves the tail and the cascode about 0.15 V each.
+The architecture's feasibility study warned that two simple stages give too little gain for integrator 1's distortion target; the cascodes on the input pair supply it.
+
+The generator is magic/blocks/ota.tcl.
+It writes the schematic of each cell (build/spice/NAME.spice) from one parameter dict; the layouts are not drawn yet.
+
+## Ports
+
+| port | direction | meaning |
+|---|---|---|
+| INP, INN | in | summing nodes of the integrator (the OTA's inputs) |
+| OUTP, OUTN | out | outputs; OUTP rises with INP |
+| SENSEP, SENSEN | in | CMFB sense inputs, tied to OUTP and OUTN by the integrator |
+| VCM | in | common-mode reference, 0.6 V |
+| IREF | in | bias current into the cell: 20 uA for ota1, 10 uA for ota2 and ota5 |
+| VDD, VSS | supply | 1.2 V |
+
+## Sizes
+
+Fingers are 10 um wide unless noted; lengths in um.
+
+| part | ota1 | ota2 | ota5 |
+|---|---|---|---|
+| input pair, L 0.4 | 32 fingers a side | 8 | 12 |
+| cascodes, L 0.2 | 32 a side | 8 | 12 |
+| tail, L 1 | 55 | 28 | 42 |
+| fixed loads, pmos L 1 | 23 a side | 8 | 12 |
+| CMFB loads and diodes, pmos L 0.5 | 2 and 2 | 4 and 2 | 6 and 3 |
+| output pmos, L 0.13 | 24 a side | 8 | 12 |
+| output nmos, 5 um, L 0.13 | 12 a side | 4 | 6 |
+| Miller capacitor, cap_cmim | 18 x 18 um (0.49 pF) | 23 x 23 um (0.80 pF) | 26 x 26 um (1.02 pF) |
+| Rpz, rppd | 2 / 7.5 um (1.0 kOhm) | 2 / 7.5 um | 2 / 5.2 um |
+| coupling capacitor | 4 x 22 x 22 um (2.9 pF) | 26 x 26 um | 2 x 22 x 22 um |
+| coupling bias resistor | 8 x 0.5 / 48 um (196 kOhm) | the same | the same |
+| PFC, Cpf and Rpf | 2 x 26 x 26 um (2.0 pF), 2 / 3.6 um (0.5 kOhm) | none | none |
+| CMFB sense | 4 x 1 / 48 um (50 kOhm), 26 x 26 um | 8 units (99 kOhm) | 8 units |
+
+## Benches
+
+Each cell is measured in its integrator with the loads of the architecture's first estimate of the loop values.
+The loads are bench elements and are not part of the cell.
+
+| bench | integrator | loads a side |
+|---|---|---|
+| benches/ota1.sp, ota1_hd3.sp | 1 | mixer 1 kOhm differential, 10 pF cap_cmim behind 25 Ohm, seven extracted dac_unit_17p14u with both switches on (the balanced midpoint), a 60 uA sink, 100 kOhm to VCM; C1 10 pF; R2 10 kOhm and 0.2 pF |
+| benches/ota2.sp | 2 to 4 | 10 kOhm in, C2 of 1.35 pF and 3.78 pF (both ends), 10 kOhm out and 0.2 pF |
+| benches/ota5.sp | 5 | 10 kOhm in, C5 0.67 pF in series with Rpi 5.86 kOhm, the flash input as 7 x 20 fF |
+| benches/ota1_noise.sp | none | open loop, outputs on 10 kOhm and 2 pF |
+
+In the ota1 and ota2 benches each integrating capacitor is a fixed part, a MODE section of half the capacitance and a 6-bit trim section of half the capacitance at code 32.
+Each section has a transmission gate on the OTA-output side (benches/integrator.lib), sized so that Ron x C x 2 pi x 74 MHz is 0.05 at ss_cold; the row ota1_switch_phase checks that sizing.
+The parameter sw = 0 shrinks every gate to one finger and shorts the gates that are on, which gives the figures without the gates' parasitics.
+
+A DC servo through a 1 GH inductor holds the differential outputs at VCM for the operating point and is open at every .ac frequency.
+Zero-volt probes at OUTP and OUTN give the differential and the common-mode loop gain by Tian's method.
+tests/test_probe_method.py holds that code against an ideal loop whose loop gain is known: it agrees within 0.01 dB and 0.1 deg.
+
+## Hand calculations
+
+The operating point below is ota1's at tt, from the .op of that open-loop deck (tests/fixtures/ota1_gain.sp).
+
+| device | current | gm | gds |
+|---|---|---|---|
+| input M1 | 532 uA | 10.4 mS | 0.66 mS |
+| cascode | 532 uA | 11.3 mS | 1.04 mS |
+| fixed load M3 | 435 uA | 3.71 mS | 0.042 mS |
+| CMFB load M4 | 97 uA | 0.73 mS | 0.015 mS |
+| output pmos M5 | 729 uA | 11.4 mS | 0.59 mS |
+| output nmos M6 | 729 uA | 8.9 mS | 0.51 mS |
+
+Noise.
+The thermal floor of the input pair and its loads, referred to the differential input, is e^2 = 2 x 4kT x (2/3) / gm1 x (1 + (gm3 + gm4) / gm1).
+With the values above that is 1.74 nV/rtHz.
+The bench reads its 10 MHz figure above that, because the cascodes, the bias and some flicker noise add to it.
+At 1 MHz flicker noise of the input pair and of the loads dominates; the pair's gate area (128 um2 a side) and the loads' length of 1 um set it.
+
+DC gain.
+The first stage's output resistance is the cascoded input (gm_c x ro_c x ro_1 = 16.5 kOhm) in parallel with the loads (24 kOhm and 67 kOhm): 8.6 kOhm, so A1 = 10.4 mS x 8.6 kOhm = 89 (39 dB).
+Below the coupling corner (1 / (2 pi x 196 kOhm x 2.9 pF) = 280 kHz) only M5 drives the output: A2 = 11.4 mS x (1.70 kOhm || 1.97 kOhm || 10 kOhm) = 9.6 (19.6 dB).
+A0 is about 59 dB.
+An open-loop .ac of the schematic with 10 kOhm and 2 pF on each output (tests/fixtures/ota1_gain.sp, `signoff sim tests/fixtures/ota_cross.toml ota1_gain --corner tt --schematic`, 2026-12-20, on the tree of the commit that adds this datasheet) reads 58.9 dB at 1 kHz, and tests/test_ota_cross.py holds it within 1.5 dB of this calculation made from the devices' own gm and gds.
+
+Switches.
+One 10 um finger a device at 0.6 V and ss_cold has Ron = 5.94 kOhm and 19.6 fF a terminal.
+The MODE section of C1 (5 pF) therefore needs 277 fingers a device (Ron = 21 Ohm), which hang about 5.4 pF on each terminal, and the trim section adds as much again.
+That capacitance sits on the OTA's output, where the second stage must drive it at the crossover.
+
+## Results
+
+The figures below come from `signoff run signoff/ota.toml` as `.ci/run` ran it in a clean clone of commit d7d0c76 on 2026-12-20 (record: runs/2026-12-20-ota-d7d0c76.md).
+They are simulations of the schematics with the trim and MODE gates in the ota1 and ota2 benches; the cells have no layout yet, so no figure is after extraction.
+
+| cell | row | limit | worst on the schematic | where |
+|---|---|---|---|---|
+| ota1 | loop-gain crossover | >= 600 MHz | 146 MHz | ss_hot |
+| ota1 | phase margin | >= 55 deg | 40.5 deg | ss_cold |
+| ota1 | DC loop gain (figure not trusted, see below) | >= 50 dB | 55.4 dB | ss_cold |
+| ota1 | input noise at 1 MHz | <= 4 nV/rtHz | 3.58 nV/rtHz | ss_hot |
+| ota1 | HD3, 0.6 V differential peak, 1 MHz | <= -70 dBc | -60.4 dBc | ss_hot |
+| ota1 | gate sizing, Ron x C x 2 pi x 74 MHz | <= 0.05 | 0.0499 | ss_cold |
+| ota1 | supply current | <= 3.2 mA | 3.17 mA | ff_hot |
+| ota1 | common-mode loop phase margin | >= 45 deg | 56.5 deg | ff_cold |
+| ota1 | 50 mV CM step to 1 % | <= 20 ns | 176 ns | ss_hot |
+| ota1 | output CM from VCM | +-30 mV | -6.5 mV | ff_cold |
+| ota1 | least Vds - Vdsat, ss_cold | >= 50 mV | 40.1 mV | ss_cold |
+| ota2 | loop-gain crossover | >= 400 MHz | 142 MHz | ss_hot c2=3.78p |
+| ota2 | phase margin | >= 55 deg | 37.7 deg | ff_cold c2=3.78p |
+| ota2 | DC loop gain (figure not trusted) | >= 45 dB | 64.3 dB | fs c2=3.78p |
+| ota2 | supply current | <= 0.8 mA | 0.873 mA | ff_hot c2=1.35p |
+| ota2 | common-mode loop phase margin | >= 45 deg | 25.6 deg | ff_cold c2=3.78p |
+| ota2 | 50 mV CM step to 1 % | <= 20 ns | 148 ns | ss_hot c2=3.78p |
+| ota2 | output CM from VCM | +-30 mV | 3.0 mV | ff_hot c2=3.78p |
+| ota2 | least Vds - Vdsat, ss_cold | >= 50 mV | 20.3 mV | ss_cold c2=1.35p |
+| ota5 | loop-gain crossover | >= 600 MHz | 156 MHz | ss_hot |
+| ota5 | phase margin | >= 55 deg | 42.8 deg | ff_cold |
+| ota5 | swing margin, +0.37 V a side, ss_cold | >= 0 mV | -15.1 mV | ss_cold |
+| ota5 | swing margin, -0.37 V a side, ss_cold | >= 0 mV | -15.1 mV | ss_cold |
+| ota5 | supply current | <= 1.2 mA | 1.27 mA | ff_hot |
+| ota5 | common-mode loop phase margin | >= 45 deg | 57.6 deg | ff_cold |
+| ota5 | 50 mV CM step to 1 % | <= 20 ns | 115 ns | ss_hot |
+| ota5 | output CM from VCM | +-30 mV | 1.5 mV | ff_hot |
+| ota5 | least Vds - Vdsat, ss_cold | >= 50 mV | 20.3 mV | ss_cold |
+
+Without the gates' parasitics (`signoff sim signoff/ota.toml ota1 --corner CORNER --schematic --at sw=0`, and the same for ota2, at d7d0c76 on 2026-12-20) the crossovers are several times higher, which shows where the shortfall comes from.
+
+| cell | crossover, MHz | phase margin, deg | common-mode phase margin, deg |
+|---|---|---|---|
+| ota1 | 398 (ss_hot) to 684 (ff_cold) | 58.8 (ff_cold) to 66.7 (ss_hot) | 89.6 to 98.4 |
+| ota2, C2 1.35 and 3.78 pF | 396 (ss_hot, 1.35 pF) to 684 (ff_cold, 3.78 pF) | 40.5 (ff_cold, 3.78 pF) to 61.8 (ss_hot, 1.35 pF) | 48.5 to 58.9 |
+
+Even so ota1 misses 600 MHz at every corner but ff_cold, and ota2 misses 55 deg at every corner with 3.78 pF, so the sizes need another pass once the gate question of R3.2 is settled.
+The ota1 noise bench reads 2.22 nV/rtHz at 10 MHz at tt against the 1.74 nV/rtHz of the hand calculation above.
+The CMFB loop settles the output common mode to about 1 mV in a few nanoseconds; the rest of the 50 mV step then creeps over about a microsecond, because the step couples through the integrating capacitors into the summing nodes, whose common mode relaxes through the 100 kOhm resistors and the input capacitances.
+The DC loop-gain figure divides the closed-loop gain at 1 kHz by the gain at the crossover; at 1 kHz the closed loop reads 73 to 80 dB for ota1 where an open-loop .ac of the OTA with its outputs loaded reads 58.9 dB at tt, so the figure is not trusted until that measurement is replaced.
+The swing rows of ota5 miss by 15 mV and the ss_cold margin rows of ota2 and ota5 by 30 mV.
+
+The tests compare the benches' own code with a second simulation or method at tt: the HD3 integral with ngspice's Fourier analysis (within 1 dB), the margin script with every device's Vds and Vdsat read by name (within 0.5 mV), and the probe with the open-loop .ac broken at the inputs, which is a listed miss (tests/test_ota_cross.py).
+
+## Open items
+
+Every row of signoff/ota.toml stands in signoff/pending with its worst figure, because no layout is drawn yet and because most rows miss on the schematic.
+The finding on the gates goes with the plan's third review (R3.2 in doc/design_review.rst): sized by the rule at ss_cold they load each output with about the capacitance they switch, and with them this design's crossovers fall to about a quarter of the targets.
+comp_cap_removed cannot be judged while ota1_pm misses.
