@@ -79,10 +79,8 @@ def test_open_loop_gain_matches_hand_calculation(tmp_path):
 # The issue asks that the probe agree with an open-loop .ac within 0.5 dB and
 # 2 deg at the crossover.  Broken at the OTA's inputs (tests/fixtures/ota1_open.sp)
 # the open loop leaves the OTA's input loading (its gates and the PFC path) off
-# the summing nodes; at tt it read a crossover of 212 MHz at 53 deg of margin
-# where the probe reads 193 MHz at 40 deg (2026-12-20, before the last
-# compensation change).  Listed miss: the break point does not hold the
-# loading, so this comparison is not yet a tool.
+# the summing nodes, and at tt its phase margin lies well above the probe's.
+# Listed miss: the break point does not hold the loading.
 @pytest.mark.xfail(strict=True, reason="listed miss: the open-loop break drops the loading of the OTA's inputs")
 def test_probe_matches_open_loop(tmp_path):
     probe, _ = sim("ota1", tmp_path / "p")
