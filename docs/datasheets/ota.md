@@ -71,7 +71,7 @@ tests/test_probe_method.py holds that code against an ideal loop whose loop gain
 
 ## Hand calculations
 
-The operating point below is ota1's at tt, from the .op of that open-loop deck (tests/fixtures/ota1_gain.sp).
+The operating point below is ota1's at tt, from the .op of the open-loop deck tests/fixtures/ota1_gain.sp (the run named under DC gain).
 
 | device | current | gm | gds |
 |---|---|---|---|
@@ -92,7 +92,7 @@ DC gain.
 The first stage's output resistance is the cascoded input (gm_c x ro_c x ro_1 = 16.5 kOhm) in parallel with the loads (24 kOhm and 67 kOhm): 8.6 kOhm, so A1 = 10.4 mS x 8.6 kOhm = 89 (39 dB).
 Below the coupling corner (1 / (2 pi x 196 kOhm x 2.9 pF) = 280 kHz) only M5 drives the output: A2 = 11.4 mS x (1.70 kOhm || 1.97 kOhm || 10 kOhm) = 9.6 (19.6 dB).
 A0 is about 59 dB.
-An open-loop .ac of the schematic with 10 kOhm and 2 pF on each output (tests/fixtures/ota1_gain.sp, `signoff sim tests/fixtures/ota_cross.toml ota1_gain --corner tt --schematic`, 2026-12-20, on the tree of the commit that adds this datasheet) reads 58.9 dB at 1 kHz, and tests/test_ota_cross.py holds it within 1.5 dB of this calculation made from the devices' own gm and gds.
+An open-loop .ac of the schematic with 10 kOhm and 2 pF on each output (tests/fixtures/ota1_gain.sp, `signoff sim tests/fixtures/ota_cross.toml ota1_gain --corner tt --schematic` at b18aad5, 2026-12-20) reads 58.9 dB at 1 kHz, and tests/test_ota_cross.py holds it within 1.5 dB of this calculation made from the devices' own gm and gds.
 
 Switches.
 One 10 um finger a device at 0.6 V and ss_cold has Ron = 5.94 kOhm and 19.6 fF a terminal.
