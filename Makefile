@@ -10,11 +10,12 @@ CONFIGS := signoff/primitives.toml signoff/ota.toml signoff/adcsf.toml
 
 all: gen signoff
 
-# Layouts (.mag, .gds) and schematics (.spice) of every primitive of the sweep;
-# the rppd arrays' GDS gets the EXTBlock that Magic does not write.
+# Layouts (.mag, .gds) and schematics (.spice) of every primitive of the sweep
+# and of the blocks (build/blocks/*.gds); each GDS with rppd resistors gets
+# the EXTBlock that Magic does not write.
 gen:
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) magic/gen.tcl </dev/null
-	$(PY) magic/lib/extblock.py build/gds/res_array_*.gds
+	$(PY) magic/lib/extblock.py build/gds/res_array_*.gds build/blocks/*.gds
 
 check-layout: gen
 	$(PY) checks/layout_check.py build/gds/*.gds

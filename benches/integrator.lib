@@ -19,3 +19,27 @@ XP bottom gp out vdd sg13_lv_pmos w=10u l=0.13u ng=1 m={fingers}
 Rleak bottom out 1e12
 Rshort bottom out {gates > 0.5 || on < 0.5 ? 1e15 : 1e-3}
 .ends switched_cap
+
+* The OTA in open loop for its DC gain: the inputs at VCM through 1 kOhm and
+* 1 F each, the outputs on 10 kOhm to VCM and 2 pF, and a servo through 1 GH
+* that holds the differential output at VCM for the operating point and is
+* open at every .ac frequency.  The AC source drives INP.  The servo feeds
+* back 100 times the output difference: at once, Newton's method failed on
+* the extracted ota1 at tt and ff_cold.
+.subckt open_loop inp inn outp outn vcm
+Rsp sp vcm 1k
+Csp sp 0 1
+Rsn sn vcm 1k
+Csn sn 0 1
+Vin inp sp dc 0 ac 1
+Vinn inn sn dc 0
+Rlp outp vcm 10k
+Rln outn vcm 10k
+Clp outp 0 2p
+Cln outn 0 2p
+Eo eo 0 outp outn 1
+Lo eo m 1G
+Ro m 0 1
+Gp vcm sn m 0 0.1
+Gn vcm sp m 0 -0.1
+.ends open_loop

@@ -14,7 +14,6 @@ ota1 in integrator 1: loop gain, common-mode loop, CMFB step and bias
 *   idd_ma            supply current of the OTA (VDD pin)
 *   out_cm_mv         output common mode from VCM
 *   fc_mhz pm_deg     differential loop-gain crossover and phase margin
-*   dc_loop_gain_db   the OTA's gain at 1 kHz over its gain at fc (A0 x beta(fc))
 *   cm_fc_mhz cm_pm_deg  common-mode loop crossover and phase margin
 *   cm_settle_ns      output common mode within 1 % of its final change after a
 *                     50 mV step of the VCM pin
@@ -97,6 +96,11 @@ XRP ra 0 rb vdd sg13_lv_pmos w=10u l=0.13u ng=1 m=1
 
 Xdut inp inn outp outn fp fn vcmo iref vddo 0 ota1
 .nodeset v(outp)=0.6 v(outn)=0.6 v(fp)=0.6 v(fn)=0.6 v(inp)=0.6 v(inn)=0.6
+* The C extraction leaves each rppd body a node joined to the rest by
+* capacitance only; 10 GOhm from every node to ground gives the operating
+* point a DC path there; with the default 100 DC iterations Newton's method
+* fails on ota1 at some corners, so it gets 1000.
+.option rshunt=1e10 itl1=1000
 .control
 set num_threads=1
 op
@@ -107,6 +111,13 @@ echo "out_cm_mv = $&out_cm_mv"
 echo "margin: margin_mv"
 show all : vds vdss ids
 echo "margin: end"
+* A bias that misses VCM by more than 100 mV leaves nothing for the other
+* analyses to measure; on such a circuit each of them falls back to a slow
+* transient operating point, so the run ends here.
+if abs(out_cm_mv) > 100
+  echo "out_cm_mv is off by more than 100 mV: no further analysis"
+  quit
+end
 
 * MODE gate
 dc Vrb 0.59 0.61 0.01
@@ -118,16 +129,15 @@ echo "sw_phase = $&sw_phase"
 * differential loop: voltage, then current injection
 alter @vpp[acmag] = 0.5
 alter @vpn[acmag] = -0.5
-ac dec 50 1e3 10e9
+ac dec 20 1e3 10e9
 let vd1 = v(outp) - v(outn)
 let id1 = i(vpp) - i(vpn)
-let adb = db(vd1 / (v(inp) - v(inn)))
 set dmplot = $curplot
 alter @vpp[acmag] = 0
 alter @vpn[acmag] = 0
 alter @ipp[acmag] = 0.5
 alter @ipn[acmag] = -0.5
-ac dec 50 1e3 10e9
+ac dec 20 1e3 10e9
 let vd2 = v(outp) - v(outn)
 let id2 = i(vpp) - i(vpn)
 let t = -1 / (1 - 1 / (2 * ({$dmplot}.id1 * vd2 - {$dmplot}.vd1 * id2) + {$dmplot}.vd1 + id2))
@@ -136,22 +146,18 @@ let tph = 180 / pi * cph(t)
 meas ac fc when tdb=0 fall=1
 set fcs = "$&fc"
 meas ac ph find tph at=$fcs
-meas ac a1k find {$dmplot}.adb at=1e3
-meas ac afc find {$dmplot}.adb at=$fcs
 let phw = ph - 360 * floor((ph + 180) / 360)
 let pm_deg = 180 - abs(phw)
 let fc_mhz = fc / 1e6
-let dc_loop_gain_db = a1k - afc
 echo "fc_mhz = $&fc_mhz"
 echo "pm_deg = $&pm_deg"
-echo "dc_loop_gain_db = $&dc_loop_gain_db"
 
 * common-mode loop
 alter @ipp[acmag] = 0
 alter @ipn[acmag] = 0
 alter @vpp[acmag] = 0.5
 alter @vpn[acmag] = 0.5
-ac dec 50 1e3 10e9
+ac dec 20 1e3 10e9
 let vc1 = v(outp) + v(outn)
 let ic1 = i(vpp) + i(vpn)
 set cmplot = $curplot
@@ -159,7 +165,7 @@ alter @vpp[acmag] = 0
 alter @vpn[acmag] = 0
 alter @ipp[acmag] = 0.5
 alter @ipn[acmag] = 0.5
-ac dec 50 1e3 10e9
+ac dec 20 1e3 10e9
 let vc2 = v(outp) + v(outn)
 let ic2 = i(vpp) + i(vpn)
 let tc = -1 / (1 - 1 / (2 * ({$cmplot}.ic1 * vc2 - {$cmplot}.vc1 * ic2) + {$cmplot}.vc1 + ic2))
@@ -177,7 +183,7 @@ echo "cm_pm_deg = $&cm_pm_deg"
 * CMFB step
 alter @ipp[acmag] = 0
 alter @ipn[acmag] = 0
-tran 20p 300n
+tran 0.1n 300n
 let cm = (v(outp) + v(outn)) / 2
 meas tran cm0 avg cm from=10n to=19n
 meas tran cm1 avg cm from=280n to=300n

@@ -21,10 +21,15 @@ Cln outn 0 2p
 Eo eo 0 outp outn 1
 Lo eo m 1G
 Ro m 0 1
-Gp vcm sn m 0 1m
-Gn vcm sp m 0 -1m
+Gp vcm sn m 0 0.1
+Gn vcm sp m 0 -0.1
 Xdut inp inn outp outn outp outn vcm iref vdd 0 ota1
 .nodeset v(outp)=0.6 v(outn)=0.6
+* The C extraction leaves each rppd body a node joined to the rest by
+* capacitance only; 10 GOhm from every node to ground gives the operating
+* point a DC path there; with the default 100 DC iterations Newton's method
+* fails on ota1 at some corners, so it gets 1000.
+.option rshunt=1e10 itl1=1000
 .control
 set num_threads=1
 noise v(outp,outn) Vin dec 10 1e5 1e8

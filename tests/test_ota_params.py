@@ -16,6 +16,8 @@ def tcl(body):
     ("cmfb_load_length 0.125", "cmfb_load_length = 0.125 um is under Gat.a1"),
     ("reference_ua 0", "reference_ua must be positive"),
     ("compensation {10}", "compensation is {unit_um count}"),
+    ("compensation {30.005 1}", "compensation unit of 30.005 um is outside cap_cmim's 2 to 30 um"),
+    ("coupling {1.995 4}", "coupling unit of 1.995 um is outside cap_cmim's 2 to 30 um"),
     ("sense_res {1 48}", "sense_res is {w_um l_um units}"),
     ("pfc {} ", "pfc and pfc_res come together"),
 ])
@@ -25,6 +27,7 @@ def test_bad_parameters_fail(params, message):
 
 
 @pytest.mark.parametrize("params", ["input_fingers 1", "input_length 0.13", "cmfb_load_length 0.13",
+                                    "compensation {30 1}", "coupling {2 4}",
                                     "reference_ua 0.001", "pfc {} pfc_res {}"])
 def test_limits_themselves_pass(params):
     rc, _, err = tcl(f"fl::ota_check {{{params}}}\n")

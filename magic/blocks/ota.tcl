@@ -27,17 +27,19 @@ namespace eval fl {
     variable ota_sizes [list \
         [dict create name ota1] \
         [dict create name ota2 reference_ua 10 \
-            input_fingers 8 cascode_fingers 8 tail_fingers 28 cmfb_tail_fingers 6 \
-            load_fingers 8 cmfb_load_fingers 4 cmfb_diode_fingers 2 cmfb_pair_fingers 1 \
-            pmos_out_fingers 8 nmos_out_fingers 4 out_bias_fingers 4 \
-            compensation {23 1} coupling {26 1} pfc {} sense_cap {26 1} \
-            zero_res {2 7.5 1} pfc_res {} sense_res {1 48 8}] \
+            input_fingers 5 input_length 0.35 cascode_fingers 6 cascode_length 0.3 \
+            tail_fingers 25 cmfb_tail_fingers 4 \
+            load_fingers 8 cmfb_load_fingers 4 cmfb_diode_fingers 2 cmfb_load_length 0.13 \
+            cmfb_pair_fingers 3 pmos_out_fingers 5 nmos_out_fingers 7 out_bias_fingers 2 \
+            compensation {26.15 2} coupling {26 2} pfc {} sense_cap {20 1} \
+            zero_res {2 7.5 1} pfc_res {} sense_res {1 48 5}] \
         [dict create name ota5 reference_ua 10 \
-            input_fingers 12 cascode_fingers 12 tail_fingers 42 cmfb_tail_fingers 9 \
-            load_fingers 12 cmfb_load_fingers 6 cmfb_diode_fingers 3 cmfb_pair_fingers 2 \
-            pmos_out_fingers 12 nmos_out_fingers 6 out_bias_fingers 4 \
-            compensation {26 1} coupling {22 2} pfc {} sense_cap {26 1} \
-            zero_res {2 5.2 1} pfc_res {} sense_res {1 48 8}] \
+            input_fingers 10 cascode_fingers 10 cascode_length 0.35 \
+            tail_fingers 40 cmfb_tail_fingers 9 \
+            load_fingers 12 cmfb_load_fingers 6 cmfb_diode_fingers 3 cmfb_load_length 0.15 \
+            cmfb_pair_fingers 2 pmos_out_fingers 14 nmos_out_fingers 5 out_bias_fingers 4 \
+            compensation {25.45 2} coupling {22 2} pfc {} sense_cap {26 1} \
+            zero_res {2 8.5 1} pfc_res {} sense_res {1 48 8}] \
     ]
 }
 
@@ -53,8 +55,12 @@ proc fl::ota_check {p} {
         if {[dict get $p $key] < [fl::r Gat.a1]} { error "ota: $key = [dict get $p $key] um is under Gat.a1" }
     }
     if {[dict get $p reference_ua] <= 0} { error "ota: reference_ua must be positive" }
-    foreach key {compensation coupling sense_cap} {
-        if {[llength [dict get $p $key]] != 2} { error "ota: $key is {unit_um count}" }
+    foreach key {compensation coupling sense_cap pfc} {
+        set v [dict get $p $key]
+        if {$key eq "pfc" && $v eq ""} continue
+        if {[llength $v] != 2} { error "ota: $key is {unit_um count}" }
+        # The units are drawn as cap_array cells.
+        if {[lindex $v 0] < 2 || [lindex $v 0] > 30} { error "ota: $key unit of [lindex $v 0] um is outside cap_cmim's 2 to 30 um" }
     }
     foreach key {zero_res sense_res bias_res} {
         if {[llength [dict get $p $key]] != 3} { error "ota: $key is {w_um l_um units}" }
@@ -160,5 +166,291 @@ proc fl::ota_spice {p build} {
     }
     puts $f ".ends $name"
     close $f
+    return $name
+}
+
+# Layout: the transistors in rows drawn by fl::finger_rows (the engine of
+# the transistor primitives), each resistor a res_array, each capacitor a
+# cap_array, wired through a channel (magic/lib/channel.tcl).  The rows
+# take their sizes and nets from fl::ota_devices, and every device's finger
+# count is checked against it.
+
+# Row plans, one list a block: each row is {pair extras}.  A pair
+# {A B k} interleaves k fingers a side in the common-centroid order of
+# diffpair_cc with the extras {device count} in the middle; with no pair the
+# first extra is split in halves around the others.
+proc fl::ota_plan {p} {
+    dict with p {}
+    lassign [fl::halves $input_fingers] i0 i1
+    lassign [fl::halves $cascode_fingers] c0 c1
+    lassign [fl::halves $tail_fingers] t0 t1
+    lassign [fl::halves $cmfb_tail_fingers] s0 s1
+    lassign [fl::halves $replica_tail_fingers] r0 r1
+    lassign [fl::halves $load_fingers] l0 l1
+    lassign [fl::halves $out_bias_fingers] b0 b1
+    lassign [fl::halves $pmos_out_fingers] o0 o1
+    return [dict create \
+        pair    [list nmos [list [list XM1A XM1B $i0] {}] [list [list XM1A XM1B $i1] {}]] \
+        cascode [list nmos [list [list XCAA XCAB $c0] {}] [list [list XCAA XCAB $c1] {}]] \
+        tail    [list nmos [list {} [list [list XT $t0] [list XCT $s0] {XB0 1} [list XRT $r0]]] \
+                           [list {} [list [list XT $t1] [list XCT $s1] {XB1 1} [list XRT $r1]]]] \
+        cmfb    [list nmos [list [list XC1 XC2 $cmfb_pair_fingers] {}] {{} {{XR1 1}}} {{} {{XBC 1}}}] \
+        nout    [list nmos [list [list XM6A XM6B $nmos_out_fingers] {{XD6 1}}] {{} {{XDC 1}}}] \
+        load    [list pmos [list [list XM3A XM3B $l0] [list {XPD 1} [list XP2 $b0]]] \
+                           [list [list XM3A XM3B $l1] [list {XP3 1} [list XP2 $b1]]]] \
+        out     [list pmos [list [list XM5A XM5B $o0] {}] [list [list XM5A XM5B $o1] {}] \
+                           [list [list XM4A XM4B $cmfb_load_fingers] [list [list XC3 $cmfb_diode_fingers] [list XC4 $cmfb_diode_fingers]]]]]
+}
+
+proc fl::halves {n} {
+    set a [expr {($n + 1) / 2}]
+    return [list $a [expr {$n - $a}]]
+}
+
+# Device names of one row, finger by finger.
+proc fl::ota_row_order {pair extras} {
+    set extras [lmap e $extras {expr {[lindex $e 1] > 0 ? $e : [continue]}}]
+    set mid {}
+    foreach e $extras {
+        lassign $e dev n
+        lappend mid {*}[lrepeat $n $dev]
+    }
+    if {[llength $pair]} {
+        lassign $pair a b k
+        set seq [string repeat ABBA [expr {$k / 2}]]
+        if {$k % 2} { append seq AB }
+        set names [lmap c [split $seq ""] {expr {$c eq "A" ? $a : $b}}]
+    } else {
+        set first [lindex $mid 0]
+        set names [lsearch -all -inline -exact $mid $first]
+        set mid [lsearch -all -inline -not -exact $mid $first]
+    }
+    set half [expr {[llength $names] / 2}]
+    return [concat [lrange $names 0 [expr {$half - 1}]] $mid [lrange $names $half end]]
+}
+
+# One transistor block as a cell of its own, with its terminals for the channel.
+proc fl::ota_mos_block {cell type rows devices widths} {
+    load $cell -silent
+    set frows {}
+    foreach row $rows {
+        set order [fl::ota_row_order {*}$row]
+        set n [llength $order]
+        if {$n == 0} { error "ota: $cell has an empty row" }
+        lassign [dict get $devices [lindex $order 0]] model nets params
+        lassign $params w l
+        set fingers {}
+        set gates {}
+        set chans {}
+        set k 0
+        foreach dev $order {
+            lassign [dict get $devices $dev] model nets params
+            if {$model ne "sg13_lv_$type" || [lrange $params 0 1] ne [list $w $l]} {
+                error "ota: $dev ($model [lrange $params 0 1]) does not fit the $type $w/$l row of $cell"
+            }
+            lassign $nets d g s
+            lappend fingers [expr {$k < $n / 2 ? [list $g $s $d] : [list $g $d $s]}]
+            if {$g ni $gates} { lappend gates $g }
+            foreach net [list $s $d] { if {$net ni $chans} { lappend chans $net } }
+            incr k
+        }
+        lappend frows [dict create g [fl::finger $type $w $l] fingers $fingers gates $gates chans $chans]
+    }
+    set ring [expr {$type eq "nmos" ? "ptap" : "ntap"}]
+    set bulk [expr {$type eq "nmos" ? "VSS" : "VDD"}]
+    set geo [fl::finger_rows [dict create rows $frows ring $ring bulk [list $bulk 1] ports {} widths $widths]]
+    set terms {}
+    set h [expr {[fl::r via_box] / 2.0 + [fl::r enc]}]
+    lassign [dict get $geo ring] X0 Y0 X1 Y1
+    lassign [dict get $geo ring_in] x0 y0 x1 y1
+    # A strap may run on to the ring: no other Metal3 shares its x.
+    dict for {net x} [dict get $geo strap] {
+        lassign [dict get $geo span $net] ya yb
+        lappend terms [dict create net $net kind strap x $x w [fl::bus_width $widths $net] \
+            y [tcl::mathfunc::max {*}[dict get $geo busy $net]] \
+            s0 [expr {$ya + $h}] s1 [expr {$yb - $h}] lo [expr {$y0 + $h}] hi [expr {$y1 - $h}]]
+    }
+    lappend terms [dict create net $bulk kind ring x [expr {($x1 + $X1) / 2.0}] \
+        y [expr {($y0 + $y1) / 2.0}] lo [expr {$y0 + $h}] hi [expr {$y1 - $h}]]
+    # An n-well reaches NW.c past its ring (fl::guard_ring).
+    set e [expr {$ring eq "ntap" ? [fl::r NW.c] : 0.0}]
+    return [dict create cell $cell terms $terms \
+        box [list [expr {$X0 - $e}] [expr {$Y0 - $e}] [expr {$X1 + $e}] [expr {$Y1 + $e}]]]
+}
+
+# One resistor: a res_array of its units in series, PLUS on its first net.
+# The pins leave through Metal3 jogs anywhere along the array; where both
+# pins share a unit (one unit), the lower one keeps to the lower half.
+proc fl::ota_res_block {a b spec build} {
+    lassign $spec w l units
+    set rp [fl::res_array_check [dict create w $w l $l units $units join series]]
+    set cell [dict get $rp name]
+    if {[cellname list exists $cell] eq 0} { fl::res_array $rp $build }
+    set f [fl::res_array_frame $rp]
+    lassign [dict get $f ring_in] x0 y0 x1 y1
+    set wd [fl::r tap_w]
+    set h [expr {[fl::r via_box] / 2.0 + [fl::r enc]}]
+    set lo [expr {$y0 + $h}]
+    set hi [expr {$y1 - $h}]
+    set mid [expr {($y0 + $y1) / 2.0}]
+    lassign [dict get $f plus] xp yp
+    lassign [dict get $f minus] xm ym
+    set terms {}
+    if {$xp == $xm} {
+        set low [expr {$yp <= $ym ? "a" : "b"}]
+        lappend terms [dict create net $a kind pin x $xp y $yp \
+            lo [expr {$low eq "a" ? $lo : $mid + 0.5}] hi [expr {$low eq "a" ? $mid - 0.5 : $hi}]]
+        lappend terms [dict create net $b kind pin x $xm y $ym \
+            lo [expr {$low eq "b" ? $lo : $mid + 0.5}] hi [expr {$low eq "b" ? $mid - 0.5 : $hi}]]
+    } else {
+        lappend terms [dict create net $a kind pin x $xp y $yp lo $lo hi $hi]
+        lappend terms [dict create net $b kind pin x $xm y $ym lo $lo hi $hi]
+    }
+    lappend terms [dict create net VSS kind ring x [expr {$x1 + $wd / 2.0}] \
+        y [expr {($y0 + $y1) / 2.0}] lo [expr {$y0 + $h}] hi [expr {$y1 - $h}]]
+    return [dict create cell $cell terms $terms \
+        box [list [expr {$x0 - $wd}] [expr {$y0 - $wd}] [expr {$x1 + $wd}] [expr {$y1 + $wd}]]]
+}
+
+# One capacitor: a cap_array of its units, top plates T on 'top', the sheet
+# on 'bottom'.  The top's stub leaves from its TopMetal2 strap above the
+# array, the bottom's from the sheet's left edge.
+proc fl::ota_cap_block {cell top bottom spec build} {
+    lassign $spec u count
+    set cols [expr {int(ceil(sqrt($count)))}]
+    set rows [expr {($count + $cols - 1) / $cols}]
+    set map {}
+    set left $count
+    for {set j 0} {$j < $rows} {incr j} {
+        set k [expr {min($cols, $left)}]
+        lappend map "[string repeat A $k][string repeat - [expr {$cols - $k}]]"
+        set left [expr {$left - $k}]
+    }
+    set cp [fl::cap_array_check [dict create u $u map $map]]
+    set array [dict get $cp name]
+    if {[cellname list exists $array] eq 0} { fl::cap_array $cp $build }
+    set f [fl::cap_array_frame $cp]
+    dict with f {}
+    lassign [dict get $straps A] xc ya yb
+    load $cell -silent
+    getcell $array child 0 0 parent 0 0
+    select clear
+    # The strap runs on past the array; the channel puts the stack down to
+    # Metal5 on it where its stub finds room.  The stack's TopMetal1 keeps
+    # TM1.b (1.64 um) from the array's band.
+    set hp [expr {[fl::r tm2_strap] / 2.0}]
+    set lo [expr {$y1 + 1.8 + $hp}]
+    set hi [expr {$lo + 3.0}]
+    fl::rect metal7 [expr {$xc - $hp}] $yb [expr {$xc + $hp}] [expr {$hi + $hp}]
+    set terms [list \
+        [dict create net $top kind tm2 x $xc y $lo lo $lo hi $hi] \
+        [dict create net $bottom kind m5 x $x0 y [expr {($y0 + $y1) / 2.0}] lo [expr {$y0 + 0.5}] hi [expr {$y1 - 0.5}]]]
+    return [dict create cell $cell terms $terms box [list $x0 $y0 $x1 [expr {$hi + $hp}]]]
+}
+
+# Nets that carry a branch's current, with their bus width (um): the
+# supplies and the tail node about 1 mA and more, the first-stage branches
+# and the outputs about half that.  The 0.3 um bus drops several tens of mV
+# over a row at these currents.
+proc fl::ota_widths {} {
+    return {VDD 1.2 VSS 1.2 S1 1.2 XA 0.8 XB 0.8 YA 0.8 YB 0.8 OUTP 0.8 OUTN 0.8}
+}
+
+proc fl::ota_layout {p build} {
+    set p [fl::ota_check $p]
+    set name [fl::ota_name $p]
+    set devices [dict create]
+    foreach dev [fl::ota_devices $p] {
+        dict set devices [lindex $dev 0] [lrange $dev 1 end]
+    }
+    set drawn [dict create]
+
+    # Transistor blocks.
+    set blocks [dict create]
+    dict for {blk plan} [fl::ota_plan $p] {
+        set type [lindex $plan 0]
+        set b [fl::ota_mos_block ${name}_$blk $type [lrange $plan 1 end] $devices [fl::ota_widths]]
+        dict set blocks $blk $b
+        foreach row [lrange $plan 1 end] {
+            foreach dev [fl::ota_row_order {*}$row] { dict incr drawn $dev }
+        }
+    }
+
+    # Resistors (a group of rppd units XNAME1 ... in series) and capacitors,
+    # in the order of the device list.
+    set groups [dict create]
+    set caps {}
+    foreach dev [fl::ota_devices $p] {
+        lassign $dev dname model nets params
+        if {$model eq "rppd"} {
+            dict lappend groups [regsub {[0-9]+$} $dname ""] $dname
+        } elseif {$model eq "cap_cmim"} {
+            lappend caps [fl::ota_cap_block ${name}_$dname {*}$nets $params $build]
+            dict incr drawn $dname [lindex $params 1]
+        }
+    }
+    set res {}
+    dict for {group units} $groups {
+        lassign [dict get $devices [lindex $units 0]] model nets params
+        set a [lindex $nets 0]
+        set b [lindex [dict get $devices [lindex $units end]] 1 1]
+        lappend res [fl::ota_res_block $a $b [list {*}$params [llength $units]] $build]
+        foreach u $units { dict incr drawn $u }
+    }
+
+    # Every device of the schematic drawn with its count.
+    dict for {dev d} $devices {
+        lassign $d model nets params
+        set want [expr {$model eq "rppd" ? 1 : [lindex $params end]}]
+        set got [expr {[dict exists $drawn $dev] ? [dict get $drawn $dev] : 0}]
+        if {$got != $want} { error "ota: $dev drawn $got times, the schematic has $want" }
+    }
+
+    # Floor plan: the pmos, CMFB and output blocks and half the resistors
+    # left of the channel; the input pair, cascodes, tail and the other
+    # resistors right of it, mirrored; the A-side capacitors beyond the left
+    # column (mirrored), the B side beyond the right one.
+    set gap 3.0
+    set left [list [dict get $blocks load] [dict get $blocks out] [dict get $blocks cmfb] [dict get $blocks nout]]
+    set right [list [dict get $blocks pair] [dict get $blocks cascode] [dict get $blocks tail]]
+    set k 0
+    foreach r $res {
+        if {$k % 4 < 2} { lappend left $r } else { lappend right $r }
+        incr k
+    }
+    set caps_left {}
+    set caps_right {}
+    foreach c $caps {
+        if {[string index [dict get $c cell] end] eq "A"} { lappend caps_left $c } else { lappend caps_right $c }
+    }
+    set nets {}
+    foreach b [concat $left $right $caps] {
+        foreach t [dict get $b terms] { if {[dict get $t net] ni $nets} { lappend nets [dict get $t net] } }
+    }
+    set wl [tcl::mathfunc::max {*}[lmap b $left {lindex [fl::ch_size $b] 0}]]
+    set wr [tcl::mathfunc::max {*}[lmap b $right {lindex [fl::ch_size $b] 0}]]
+    set wide {}
+    dict for {net w} [fl::ota_widths] {
+        dict set wide $net [list [expr {$net in {VDD VSS} ? 3.0 : $w}] $w]
+    }
+    set xr [expr {2 * $gap + [fl::ch_width $nets $wide]}]
+    load ${name}_h -silent
+    set terms {}
+    lappend terms {*}[lindex [fl::ch_column $left 0.0 0.0 right 0 $gap] 0]
+    lappend terms {*}[lindex [fl::ch_column $right $xr 0.0 left 1 $gap] 0]
+    lappend terms {*}[lindex [fl::ch_column $caps_left [expr {-$wl - $gap}] 0.0 right 1 $gap] 0]
+    lappend terms {*}[lindex [fl::ch_column $caps_right [expr {$xr + $wr + $gap}] 0.0 left 0 $gap] 0]
+    set ports [fl::ch_route $terms $gap $nets \
+        {{INP 1} {INN 2} {OUTP 3} {OUTN 4} {SENSEP 5} {SENSEN 6} {VCM 7} {IREF 8} {VDD 9} {VSS 10}} $wide]
+
+    # Flat, as the primitives: Magic's hierarchical GDS loses the pSD over
+    # the rppd bodies of a placed res_array.  The blocks' labels stay out.
+    select top cell
+    flatten -nolabels $name
+    load $name
+    foreach port $ports { fl::pin {*}[lrange $port 0 1] metal3 {*}[lrange $port 2 5] }
+    file mkdir $build/blocks
+    select top cell
+    gds write $build/blocks/$name.gds
     return $name
 }

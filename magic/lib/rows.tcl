@@ -11,36 +11,56 @@
 #     bulk    {NAME INDEX} port of the ring
 #     ports   list of {NAME INDEX}: port labels on the Metal3 straps
 #     labels  nets labelled on their strap but not ports (for the layout check)
+#     widths  {NET WIDTH} for buses and straps wider than the rule 'wire'
+#             (nets that carry a branch's current); optional
 # Every row gets one dummy finger at each end, tied to the ring by Metal1.
 # Row 0 has its gates up; row 1 is mirrored under it with the channels
 # adjacent; rows 2 and 3 repeat that under row 1.  Each net runs on a Metal2
 # bus per row, and a Metal3 strap per net at the right joins its buses.
+# Returns the geometry that a block's wiring needs: per net the strap's x,
+# its span and the y of its buses; the ring's outer and inner boxes.
 
-proc fl::row_frame {row} {
+# Width of a net's bus and strap.
+proc fl::bus_width {widths net} {
+    return [expr {[dict exists $widths $net] ? [dict get $widths $net] : [fl::r wire]}]
+}
+
+proc fl::row_frame {row {widths {}}} {
     set g [dict get $row g]
     set bw [fl::r wire]
-    set pb [expr {$bw + [fl::r wire_sp]}]
+    set sp [fl::r wire_sp]
+    set pb [expr {$bw + $sp}]
     set ext [expr {[fl::r via_box] / 2.0 + [fl::r enc]}]
     set act [dict get $g act_hw]
     set sdx [dict get $g sd_x]
     # Finger pitch: two diffusions at Act.b; the via landings keep M1.b.
     set pitch [fl::snap [expr {max(2 * $act + [fl::r Act.b], 2 * ($sdx + $ext) + [fl::r M1.b])}]]
+    # Buses stack at the bus spacing, the first gate bus pb - bw/2 over the
+    # gate contacts and the first channel bus pb/2 - bw/2 under the strips.
     set gb [dict create]
-    set k 1
+    set edge [expr {[dict get $g pc_y] + [dict get $g pc_hh] + $pb - $bw / 2.0 - $sp}]
     foreach net [dict get $row gates] {
-        dict set gb $net [expr {[dict get $g pc_y] + [dict get $g pc_hh] + $k * $pb}]
-        incr k
+        set w [fl::bus_width $widths $net]
+        dict set gb $net [expr {$edge + $sp + $w / 2.0}]
+        set edge [expr {$edge + $sp + $w}]
     }
     set cb [dict create]
-    set k 0
+    set edge [expr {[dict get $g sd_y0] - $pb / 2.0 + $bw / 2.0 + $sp}]
     foreach net [dict get $row chans] {
-        dict set cb $net [expr {[dict get $g sd_y0] - ($k + 0.5) * $pb}]
-        incr k
+        set w [fl::bus_width $widths $net]
+        dict set cb $net [expr {$edge - $sp - $w / 2.0}]
+        set edge [expr {$edge - $sp - $w}]
     }
     set hi [expr {[dict get $g pc_y] + [dict get $g pc_hh]}]
-    if {[dict size $gb] > 0} { set hi [expr {max($hi, [lindex [dict values $gb] end] + $bw / 2.0)}] }
+    if {[dict size $gb] > 0} {
+        set net [lindex [dict keys $gb] end]
+        set hi [expr {max($hi, [dict get $gb $net] + [fl::bus_width $widths $net] / 2.0)}]
+    }
     set lo [dict get $g poly_y0]
-    if {[dict size $cb] > 0} { set lo [expr {min($lo, [lindex [dict values $cb] end] - $bw / 2.0)}] }
+    if {[dict size $cb] > 0} {
+        set net [lindex [dict keys $cb] end]
+        set lo [expr {min($lo, [dict get $cb $net] - [fl::bus_width $widths $net] / 2.0)}]
+    }
     set n [llength [dict get $row fingers]]
     return [dict create pitch $pitch gb $gb cb $cb hi $hi lo $lo n $n \
         xd1 [expr {($n + 1) * $pitch}] ext $ext]
@@ -69,6 +89,7 @@ proc fl::finger_rows_check {p} {
 
 proc fl::finger_rows {p} {
     fl::finger_rows_check $p
+    set widths [expr {[dict exists $p widths] ? [dict get $p widths] : {}}]
     set bw [fl::r wire]
     set pb [expr {$bw + [fl::r wire_sp]}]
     set gap [fl::r ring_gap]
@@ -79,7 +100,7 @@ proc fl::finger_rows {p} {
     set bottom 0.0
     set r 0
     foreach row [dict get $p rows] {
-        set f [fl::row_frame $row]
+        set f [fl::row_frame $row $widths]
         set s [expr {($r % 2) == 0 ? 1 : -1}]
         if {$r == 0} {
             set y0 0.0
@@ -108,34 +129,38 @@ proc fl::finger_rows {p} {
         }
     }
     set strap [dict create]
-    set i 0
+    set edge [expr {$xd1_max + $act_max + $gap - $bw / 2.0 - [fl::r wire_sp]}]
     foreach net $nets {
-        dict set strap $net [expr {$xd1_max + $act_max + $gap + $i * $pb}]
-        incr i
+        set w [fl::bus_width $widths $net]
+        dict set strap $net [expr {$edge + [fl::r wire_sp] + $w / 2.0}]
+        set edge [expr {$edge + [fl::r wire_sp] + $w}]
     }
-    set xs_end [expr {[dict get $strap [lindex $nets end]] + $bw / 2.0}]
+    set xs_end $edge
     set ring_in [list [expr {$xl - $gap}] [expr {$bottom - $gap}] [expr {$xs_end + $gap}] [expr {$top + $gap}]]
     set busy [dict create]
     foreach row [dict get $p rows] f $frames y0 $origins s $senses {
         set x0 [expr {$xd1_max - [dict get $f xd1]}]
-        fl::draw_row $row $f $x0 $y0 $s $ring_in $strap
+        fl::draw_row $row $f $x0 $y0 $s $ring_in $strap $widths
         foreach {net yl} [concat [dict get $f gb] [dict get $f cb]] {
             dict lappend busy $net [expr {$y0 + $s * $yl}]
         }
     }
     set ext [expr {[fl::r via_box] / 2.0 + [fl::r enc]}]
+    set span [dict create]
     foreach net $nets {
+        set w [fl::bus_width $widths $net]
         set ys [lsort -real [dict get $busy $net]]
-        set ya [expr {[lindex $ys 0] - $ext}]
-        set yb [expr {[lindex $ys end] + $ext}]
+        set ya [expr {[lindex $ys 0] - max($ext, $w / 2.0)}]
+        set yb [expr {[lindex $ys end] + max($ext, $w / 2.0)}]
         if {$yb - $ya < 1.0} {
             set ym [expr {($ya + $yb) / 2.0}]
             set ya [expr {$ym - 0.5}]
             set yb [expr {$ym + 0.5}]
         }
-        fl::wire metal3 [dict get $strap $net] $ya [dict get $strap $net] $yb $bw
+        fl::wire metal3 [dict get $strap $net] $ya [dict get $strap $net] $yb $w
+        dict set span $net [list $ya $yb]
     }
-    fl::guard_ring [dict create box $ring_in kind [dict get $p ring] port [dict get $p bulk]]
+    set outer [fl::guard_ring [dict create box $ring_in kind [dict get $p ring] port [dict get $p bulk]]]
     set named [dict get $p ports]
     if {[dict exists $p labels]} {
         foreach net [dict get $p labels] { lappend named [list $net 0] }
@@ -153,11 +178,12 @@ proc fl::finger_rows {p} {
             label $net c metal3
         }
     }
+    return [dict create strap $strap span $span busy $busy ring $outer ring_in $ring_in]
 }
 
 # One row from x0: dummies tied to the ring, fingers with their strips and gate
 # stubs down to their buses, the buses out to the straps.
-proc fl::draw_row {row f x0 y0 s ring_in strap} {
+proc fl::draw_row {row f x0 y0 s ring_in strap {widths {}}} {
     set g [dict get $row g]
     dict with g {}
     set pitch [dict get $f pitch]
@@ -197,7 +223,12 @@ proc fl::draw_row {row f x0 y0 s ring_in strap} {
     set x_first [expr {$x0 + $pitch - $act_hw}]
     foreach {net yl} [concat [dict get $f gb] [dict get $f cb]] {
         set yb [expr {$y0 + $s * $yl}]
-        fl::wire metal2 $x_first $yb [expr {[dict get $strap $net] + $bw / 2.0}] $yb $bw
-        fl::via [dict get $strap $net] $yb 2 3
+        set w [fl::bus_width $widths $net]
+        fl::wire metal2 $x_first $yb [expr {[dict get $strap $net] + $w / 2.0}] $yb $w
+        if {$w > $bw} {
+            fl::ch_array [dict get $strap $net] $yb 2 3 $w $w
+        } else {
+            fl::via [dict get $strap $net] $yb 2 3
+        }
     }
 }

@@ -131,21 +131,46 @@ proc fl::cap_strap_columns {map} {
     return $cols
 }
 
+# Geometry of an array in its own frame: the unit pitch, the Metal5 sheet
+# (band included) and each group's TopMetal2 strap {x y_bottom y_top}.
+proc fl::cap_array_frame {p} {
+    set map [dict get $p map]
+    set grid [fl::cap_grid $map]
+    set cols [fl::cap_strap_columns $map]
+    set u [dict get $p u]
+    set pitch [expr {$u + [fl::r mim_gap]}]
+    set band [fl::r mim_band]
+    set ny [llength $grid]
+    set nx [string length [lindex $grid 0]]
+    set h [expr {$u / 2.0}]
+    set sw [fl::r tm2_strap]
+    set straps [dict create]
+    foreach c [fl::cap_array_groups $map] {
+        set rows {}
+        foreach s [fl::cap_segments $map] {
+            lassign $s g j a b
+            if {$g eq $c} { lappend rows [expr {-($j + 1) * $pitch}] }
+        }
+        dict set straps $c [list [expr {([dict get $cols $c] + 1) * $pitch}] \
+            [expr {[tcl::mathfunc::min {*}$rows] - $sw / 2.0}] [expr {[tcl::mathfunc::max {*}$rows] + $sw / 2.0}]]
+    }
+    return [dict create pitch $pitch nx $nx ny $ny \
+        x0 [expr {-$h - $band}] x1 [expr {($nx - 1) * $pitch + $h + $band}] \
+        y0 [expr {-($ny - 1) * $pitch - $h - $band}] y1 [expr {$h + $band}] straps $straps]
+}
+
 proc fl::cap_array {p build} {
     set p [fl::cap_array_check $p]
     set name [dict get $p name]
     set map [dict get $p map]
     set grid [fl::cap_grid $map]
     fl::cap_dummies_reach_ring $grid
-    set cols [fl::cap_strap_columns $map]
     load ${name}_h -silent
     set u [dict get $p u]
-    set gap [fl::r mim_gap]
-    set pitch [expr {$u + $gap}]
+    set f [fl::cap_array_frame $p]
+    dict with f {}
     set inset [fl::r tm1_inset]
     set band [fl::r mim_band]
-    set ny [llength $grid]
-    set nx [string length [lindex $grid 0]]
     # Units: the kit's generator, no ports, no guard; centres on the pitch.
     pushbox
     box values 0 0 0 0
@@ -161,10 +186,6 @@ proc fl::cap_array {p build} {
         }
     }
     set h [expr {$u / 2.0}]
-    set x0 [expr {-$h - $band}]
-    set x1 [expr {($nx - 1) * $pitch + $h + $band}]
-    set y1 [expr {$h + $band}]
-    set y0 [expr {-($ny - 1) * $pitch - $h - $band}]
     # The bottom plate: one Metal5 sheet.
     fl::rect metal5 $x0 $y0 $x1 $y1
     # Dummy TopMetal1: the ring band out to the sheet's edge, and each '-' joined
@@ -208,17 +229,13 @@ proc fl::cap_array {p build} {
     set v2 [fl::r tv2_box]
     set idx 1
     foreach c [fl::cap_array_groups $map] {
-        set xc [expr {([dict get $cols $c] + 1) * $pitch}]
-        set rows {}
+        lassign [dict get $straps $c] xc ya yb
         foreach s [fl::cap_segments $map] {
             lassign $s g j a b
             if {$g ne $c} continue
             set yc [expr {-($j + 1) * $pitch}]
-            lappend rows $yc
             fl::rect via6 [expr {$xc - $v2 / 2.0}] [expr {$yc - $v2 / 2.0}] [expr {$xc + $v2 / 2.0}] [expr {$yc + $v2 / 2.0}]
         }
-        set ya [expr {[tcl::mathfunc::min {*}$rows] - $sw / 2.0}]
-        set yb [expr {[tcl::mathfunc::max {*}$rows] + $sw / 2.0}]
         fl::rect metal7 [expr {$xc - $sw / 2.0}] $ya [expr {$xc + $sw / 2.0}] $yb
         fl::pin T$c $idx metal7 [expr {$xc - $sw / 2.0}] [expr {$yb - $sw}] [expr {$xc + $sw / 2.0}] $yb
         incr idx

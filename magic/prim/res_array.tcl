@@ -54,10 +54,9 @@ proc fl::rppd_unit {w l} {
     return $u
 }
 
-proc fl::res_array {p build} {
-    set p [fl::res_array_check $p]
-    set name [dict get $p name]
-    load ${name}_h -silent
+# Geometry of an array in its own frame: the unit pitch, the rows of the
+# end contacts (cy), the Metal1 bars, the ring's inner box and the pins.
+proc fl::res_array_frame {p} {
     set u [fl::rppd_unit [dict get $p w] [dict get $p l]]
     dict with u {}
     set n [dict get $p units]
@@ -70,6 +69,27 @@ proc fl::res_array {p build} {
     set xr [expr {($n + 1) * $pitch}]
     set ring_in [list [expr {-$hw - $gap}] [expr {$ybot - $bw / 2.0 - $gap}] \
                       [expr {$xr + $hw + $gap}] [expr {$ytop + $bw / 2.0 + $gap}]]
+    if {[dict get $p join] eq "parallel"} {
+        set plus [list $pitch $ytop]
+        set minus [list $pitch $ybot]
+    } else {
+        set plus [list $pitch [expr {-$cy}]]
+        set minus [list [expr {$n * $pitch}] [expr {($n % 2) ? $cy : -$cy}]]
+    }
+    return [dict create unit $u pitch $pitch ytop $ytop ybot $ybot xr $xr \
+        ring_in $ring_in plus $plus minus $minus]
+}
+
+proc fl::res_array {p build} {
+    set p [fl::res_array_check $p]
+    set name [dict get $p name]
+    load ${name}_h -silent
+    set f [fl::res_array_frame $p]
+    set u [dict get $f unit]
+    dict with u {}
+    dict with f {}
+    set n [dict get $p units]
+    set bw [fl::r wire]
     for {set k 0} {$k <= $n + 1} {incr k} {
         fl::place $u [expr {$k * $pitch}] 0.0 0
     }
@@ -88,8 +108,6 @@ proc fl::res_array {p build} {
             }
             fl::wire metal1 [expr {$pitch - $bw / 2.0}] $yb [expr {$n * $pitch + $bw / 2.0}] $yb $bw
         }
-        set plus [list $pitch $ytop]
-        set minus [list $pitch $ybot]
     } else {
         # A snake: unit k joins unit k+1 at the top for odd k, at the bottom for even k.
         # The joints are labelled n1, n2 ... (not ports), for the matching bench.
@@ -100,9 +118,6 @@ proc fl::res_array {p build} {
             box values [fl::snap [expr {$xm - $chh}]]um [fl::snap [expr {$y - $chh}]]um [fl::snap [expr {$xm + $chh}]]um [fl::snap [expr {$y + $chh}]]um
             label n$k c metal1
         }
-        set plus [list $pitch [expr {-$cy}]]
-        set yend [expr {($n % 2) ? $cy : -$cy}]
-        set minus [list [expr {$n * $pitch}] $yend]
     }
     fl::guard_ring [dict create box $ring_in kind ptap port {B 3}]
     foreach {pname idx xy} [list PLUS 1 $plus MINUS 2 $minus] {

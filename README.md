@@ -22,16 +22,16 @@ Tools the project needs, on PATH:
 - Release 1 step 1: guard_ring and diffpair_cc (6 sizes) with DRC, LVS, extraction, offset and gm rows, layout check and its faults.
 - Release 1 step 2: mirror_cas (6 sizes) and dac_unit (3 sizes) with ratio, compliance, Rout, unit current, sigma and settling rows.
 - Release 1 step 3: res_array (3 sizes) and cap_array (3 sizes, one a 5-bit trim bank) with value, matching and bank rows; the cap unit value row is open (out of reach as written, 3 recorded attempts).
-- Release 2 step 4 (in progress): the integrator OTA (ota1, ota2, ota5) as schematics from magic/blocks/ota.tcl, with their integrator benches and rows in signoff/ota.toml; the layouts are not drawn yet and several rows are unmet (signoff/pending, docs/datasheets/ota.md).
+- Release 2 step 4 (in progress): the integrator OTA (ota1, ota2, ota5) from magic/blocks/ota.tcl, schematic and layout (DRC, LVS and extraction in signoff/ota.toml), with their integrator benches and rows; several rows are unmet (signoff/pending, docs/datasheets/ota.md).
 - Datasheets: docs/datasheets/; run records: runs/.
 - Everything not built yet, and every unmet row, stands in signoff/pending; CI prints that list.
 
 ## Layout
 | folder | holds |
 |---|---|
-| magic/lib | shared Tcl: rules, grid snapping, via stacks, ports, the MOS finger wrapper, guard_ring |
+| magic/lib | shared Tcl: rules, grid snapping, via stacks, ports, the MOS finger wrapper, guard_ring, the rows of fingers, the routing channel |
 | magic/prim | primitive procs and the size sweep (sweep.tcl) |
-| magic/blocks | leaf blocks: the OTA (its schematic so far) |
+| magic/blocks | leaf blocks: the OTA |
 | benches | ngspice decks |
 | checks | layout checks (KLayout Python) |
 | signoff | configurations, the locked limits copy, pending |

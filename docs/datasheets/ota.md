@@ -16,7 +16,7 @@ At ss_cold (1.08 V, -40 C) the pair runs near gm/Id 20, where its Vgs is about 0
 The architecture's feasibility study warned that two simple stages give too little gain for integrator 1's distortion target; the cascodes on the input pair supply it.
 
 The generator is magic/blocks/ota.tcl.
-It writes the schematic of each cell (build/spice/NAME.spice) from one parameter dict; the layouts are not drawn yet.
+It writes the schematic of each cell (build/spice/NAME.spice) and its layout (build/blocks/NAME.gds) from one parameter dict and one device list.
 
 ## Ports
 
@@ -32,22 +32,37 @@ It writes the schematic of each cell (build/spice/NAME.spice) from one parameter
 ## Sizes
 
 Fingers are 10 um wide unless noted; lengths in um.
+The sizes of ota2 and ota5 come from a second sizing pass on the schematics, which brought their supply current, phase margins, saturation margins and ota5's swing within the limits there.
 
 | part | ota1 | ota2 | ota5 |
 |---|---|---|---|
-| input pair, L 0.4 | 32 fingers a side | 8 | 12 |
-| cascodes, L 0.2 | 32 a side | 8 | 12 |
-| tail, L 1 | 55 | 28 | 42 |
+| input pair | 32 fingers a side, L 0.4 | 5, L 0.35 | 10, L 0.4 |
+| cascodes | 32 a side, L 0.2 | 6, L 0.3 | 10, L 0.35 |
+| tail, L 1 | 55 | 25 | 40 |
 | fixed loads, pmos L 1 | 23 a side | 8 | 12 |
-| CMFB loads and diodes, pmos L 0.5 | 2 and 2 | 4 and 2 | 6 and 3 |
-| output pmos, L 0.13 | 24 a side | 8 | 12 |
-| output nmos, 5 um, L 0.13 | 12 a side | 4 | 6 |
-| Miller capacitor, cap_cmim | 18 x 18 um (0.49 pF) | 23 x 23 um (0.80 pF) | 26 x 26 um (1.02 pF) |
-| Rpz, rppd | 2 / 7.5 um (1.0 kOhm) | 2 / 7.5 um | 2 / 5.2 um |
-| coupling capacitor | 4 x 22 x 22 um (2.9 pF) | 26 x 26 um | 2 x 22 x 22 um |
+| CMFB loads and diodes, pmos | 2 and 2, L 0.5 | 4 and 2, L 0.13 | 6 and 3, L 0.15 |
+| output pmos, L 0.13 | 24 a side | 5 | 14 |
+| output nmos, 5 um, L 0.13 | 12 a side | 7 | 5 |
+| Miller capacitor, cap_cmim | 18 x 18 um (0.49 pF) | 2 x 26.15 x 26.15 um (2.07 pF) | 2 x 25.45 x 25.45 um (1.96 pF) |
+| Rpz, rppd | 2 / 7.5 um (1.0 kOhm) | 2 / 7.5 um | 2 / 8.5 um (1.13 kOhm) |
+| coupling capacitor | 4 x 22 x 22 um (2.9 pF) | 2 x 26 x 26 um (2.04 pF) | 2 x 22 x 22 um (1.46 pF) |
 | coupling bias resistor | 8 x 0.5 / 48 um (196 kOhm) | the same | the same |
 | PFC, Cpf and Rpf | 2 x 26 x 26 um (2.0 pF), 2 / 3.6 um (0.5 kOhm) | none | none |
-| CMFB sense | 4 x 1 / 48 um (50 kOhm), 26 x 26 um | 8 units (99 kOhm) | 8 units |
+| CMFB sense | 4 x 1 / 48 um (50 kOhm), 26 x 26 um | 5 units (62 kOhm), 20 x 20 um | 8 units (99 kOhm), 26 x 26 um |
+
+## Layout
+
+The layout is drawn from the same device list as the schematic, and the generator stops if any device is not drawn with its count of fingers or units.
+The transistors stand in rows of single fingers drawn by fl::finger_rows, the engine of the transistor primitives, with one finger size a row, a dummy finger at each end and a guard ring around each block (ptap around the nmos blocks, ntap around the pmos ones).
+The input pair, the cascodes, the loads and the output devices take the common-centroid order of diffpair_cc (ABBA) in each row; the bias devices sit in the middle of the rows of the tail and the loads.
+The tail, bias and load mirrors are simple mirrors fed by one diode, so mirror_cas, the low-voltage cascoded mirror, has no place in this topology.
+Each resistor is a res_array of its rppd units in series and each capacitor a cap_array of its MIM units with a ring of dummy units.
+
+The blocks stand in two columns on either side of a routing channel, in which each net has a Metal3 track.
+Each strap of a block reaches its track with a Metal4 stub, each MIM array with Metal5 stubs from its TopMetal2 strap and its Metal5 sheet, and the ports are labelled on the tracks' top ends (magic/lib/channel.tcl).
+The A-side capacitors stand beyond the left column and the B side beyond the right one.
+The supplies, the tail node, the first-stage branches and the outputs carry a branch's current, so their buses, straps, stubs and tracks are wider than the primitives' 0.3 um (fl::ota_widths).
+An earlier draw with 0.3 um everywhere lost about a seventh of ota1's supply current and moved its output common mode by about 50 mV at tt after extraction, in an operating point of benches/ota1.sp run by hand on that draw, which was not committed.
 
 ## Benches
 
@@ -60,12 +75,14 @@ The loads are bench elements and are not part of the cell.
 | benches/ota2.sp | 2 to 4 | 10 kOhm in, C2 of 1.35 pF and 3.78 pF (both ends), 10 kOhm out and 0.2 pF |
 | benches/ota5.sp | 5 | 10 kOhm in, C5 0.67 pF in series with Rpi 5.86 kOhm, the flash input as 7 x 20 fF |
 | benches/ota1_noise.sp | none | open loop, outputs on 10 kOhm and 2 pF |
+| benches/ota1_gain.sp, ota2_gain.sp | none | open loop as the noise bench, for the DC loop-gain rows |
 
 In the ota1 and ota2 benches each integrating capacitor is a fixed part, a MODE section of half the capacitance and a 6-bit trim section of half the capacitance at code 32.
 Each section has a transmission gate on the OTA-output side (benches/integrator.lib), sized so that Ron x C x 2 pi x 74 MHz is 0.05 at ss_cold; the row ota1_switch_phase checks that sizing.
 The parameter sw = 0 shrinks every gate to one finger and shorts the gates that are on, which gives the figures without the gates' parasitics.
 
 A DC servo through a 1 GH inductor holds the differential outputs at VCM for the operating point and is open at every .ac frequency.
+The DC loop-gain rows take the OTA's open-loop gain at 1 kHz with its outputs on 10 kOhm, which is the loop gain under unity feedback; in the integrator the feedback factor falls towards DC, where the integrating capacitor opens.
 Zero-volt probes at OUTP and OUTN give the differential and the common-mode loop gain by Tian's method.
 tests/test_probe_method.py holds that code against an ideal loop whose loop gain is known: it agrees within 0.01 dB and 0.1 deg.
 
