@@ -59,9 +59,8 @@ Xdut inp inn outp outn fp fn vcmo iref vddo 0 ota2
 .nodeset v(outp)=0.6 v(outn)=0.6 v(fp)=0.6 v(fn)=0.6 v(inp)=0.6 v(inn)=0.6
 * The C extraction leaves each rppd body a node joined to the rest by
 * capacitance only; 10 GOhm from every node to ground gives the operating
-* point a DC path there; with the default 100 DC iterations Newton's method
-* fails on ota1 at some corners, so it gets 1000.
-.option rshunt=1e10 itl1=1000
+* point a DC path there.
+.option rshunt=1e10
 .control
 set num_threads=1
 op

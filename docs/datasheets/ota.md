@@ -118,57 +118,51 @@ That capacitance sits on the OTA's output, where the second stage must drive it 
 
 ## Results
 
-The figures below come from `signoff run signoff/ota.toml` as `.ci/run` ran it in a clean clone of commit d7d0c76 on 2026-12-20 (record: runs/2026-12-20-ota-d7d0c76.md).
-They are simulations of the schematics with the trim and MODE gates in the ota1 and ota2 benches; the cells have no layout yet, so no figure is after extraction.
+The figures below come from `signoff run signoff/ota.toml` as `.ci/run` ran it in a clean clone of commit 2503f74 on 2026-12-20.
+They are simulations of the C extraction of each cell's layout, with the trim and MODE gates in the ota1 and ota2 benches.
+In that run the ota1 integrator bench (benches/ota1.sp) did not finish within its 10 minutes at three corners, so its rows are not in this table; the next commit takes the DC iteration limit of 1000 out of the closed-loop benches, which made each failed Newton attempt ten times longer, and the CI run of that commit measures them.
 
-| cell | row | limit | worst on the schematic | where |
+| cell | row | limit | worst on the extraction | where |
 |---|---|---|---|---|
-| ota1 | loop-gain crossover | >= 600 MHz | 146 MHz | ss_hot |
-| ota1 | phase margin | >= 55 deg | 40.5 deg | ss_cold |
-| ota1 | DC loop gain (figure not trusted, see below) | >= 50 dB | 55.4 dB | ss_cold |
+| ota1 | DC loop gain (open loop, 10 kOhm loads) | >= 50 dB | 52.6 dB | ss_hot |
 | ota1 | input noise at 1 MHz | <= 4 nV/rtHz | 3.58 nV/rtHz | ss_hot |
-| ota1 | HD3, 0.6 V differential peak, 1 MHz | <= -70 dBc | -60.4 dBc | ss_hot |
-| ota1 | gate sizing, Ron x C x 2 pi x 74 MHz | <= 0.05 | 0.0499 | ss_cold |
-| ota1 | supply current | <= 3.2 mA | 3.17 mA | ff_hot |
-| ota1 | common-mode loop phase margin | >= 45 deg | 56.5 deg | ff_cold |
-| ota1 | 50 mV CM step to 1 % | <= 20 ns | 176 ns | ss_hot |
-| ota1 | output CM from VCM | +-30 mV | -6.5 mV | ff_cold |
-| ota1 | least Vds - Vdsat, ss_cold | >= 50 mV | 40.1 mV | ss_cold |
-| ota2 | loop-gain crossover | >= 400 MHz | 142 MHz | ss_hot c2=3.78p |
-| ota2 | phase margin | >= 55 deg | 37.7 deg | ff_cold c2=3.78p |
-| ota2 | DC loop gain (figure not trusted) | >= 45 dB | 64.3 dB | fs c2=3.78p |
-| ota2 | supply current | <= 0.8 mA | 0.873 mA | ff_hot c2=1.35p |
-| ota2 | common-mode loop phase margin | >= 45 deg | 25.6 deg | ff_cold c2=3.78p |
-| ota2 | 50 mV CM step to 1 % | <= 20 ns | 148 ns | ss_hot c2=3.78p |
-| ota2 | output CM from VCM | +-30 mV | 3.0 mV | ff_hot c2=3.78p |
-| ota2 | least Vds - Vdsat, ss_cold | >= 50 mV | 20.3 mV | ss_cold c2=1.35p |
-| ota5 | loop-gain crossover | >= 600 MHz | 156 MHz | ss_hot |
-| ota5 | phase margin | >= 55 deg | 42.8 deg | ff_cold |
-| ota5 | swing margin, +0.37 V a side, ss_cold | >= 0 mV | -15.1 mV | ss_cold |
-| ota5 | swing margin, -0.37 V a side, ss_cold | >= 0 mV | -15.1 mV | ss_cold |
-| ota5 | supply current | <= 1.2 mA | 1.27 mA | ff_hot |
-| ota5 | common-mode loop phase margin | >= 45 deg | 57.6 deg | ff_cold |
-| ota5 | 50 mV CM step to 1 % | <= 20 ns | 115 ns | ss_hot |
-| ota5 | output CM from VCM | +-30 mV | 1.5 mV | ff_hot |
-| ota5 | least Vds - Vdsat, ss_cold | >= 50 mV | 20.3 mV | ss_cold |
+| ota1 | HD3, 0.6 V differential peak, 1 MHz | <= -70 dBc | -60.2 dBc | ss_hot |
+| ota2 | loop-gain crossover | >= 400 MHz | 88.1 MHz | ss_hot c2=3.78p |
+| ota2 | phase margin | >= 55 deg | 58.6 deg | ff_cold c2=3.78p |
+| ota2 | DC loop gain | >= 45 dB | 43.7 dB | ss_hot |
+| ota2 | supply current | <= 0.8 mA | 0.773 mA | ff_hot |
+| ota2 | common-mode loop phase margin | >= 45 deg | 67.8 deg | ff_cold c2=3.78p |
+| ota2 | 50 mV CM step to 1 % | <= 20 ns | 136 ns | ss_hot c2=3.78p |
+| ota2 | output CM from VCM | +-30 mV | -2.0 mV | ss_hot |
+| ota2 | least Vds - Vdsat, ss_cold | >= 50 mV | 54.9 mV | ss_cold |
+| ota5 | loop-gain crossover | >= 600 MHz | 193 MHz | ff_hot |
+| ota5 | phase margin | >= 55 deg | 27.6 deg | ss_cold |
+| ota5 | swing margin, +-0.37 V a side, ss_cold | >= 0 mV | 3.9 mV | ss_cold |
+| ota5 | supply current | <= 1.2 mA | 1.13 mA | ff_hot |
+| ota5 | common-mode loop phase margin | >= 45 deg | 101.6 deg | ff_hot |
+| ota5 | 50 mV CM step to 1 % | <= 20 ns | 148 ns | ss_hot |
+| ota5 | output CM from VCM | +-30 mV | -14.7 mV | ss_hot |
+| ota5 | least Vds - Vdsat, ss_cold | >= 50 mV | 59.4 mV | ss_cold |
 
-Without the gates' parasitics (`signoff sim signoff/ota.toml ota1 --corner CORNER --schematic --at sw=0`, and the same for ota2, at d7d0c76 on 2026-12-20) the crossovers are several times higher, which shows where the shortfall comes from.
+The cells' areas in that run are 154,530 um2 for ota1, 112,560 um2 for ota2 and 120,370 um2 for ota5; the MIM arrays with their dummy rings take most of it.
+ota2 meets its phase margin, current, common-mode and saturation rows after extraction; its gated crossover and its DC gain miss, the second because the sizing pass traded gain for phase margin and current.
+ota5 loses most of its phase margin in extraction, which still needs a look at the wiring capacitance on its first-stage outputs.
+The CM step rows miss for the reason given under the benches: the loop settles in nanoseconds to about a millivolt, and the rest creeps with the input common-mode network.
 
-| cell | crossover, MHz | phase margin, deg | common-mode phase margin, deg |
-|---|---|---|---|
-| ota1 | 398 (ss_hot) to 684 (ff_cold) | 58.8 (ff_cold) to 66.7 (ss_hot) | 89.6 to 98.4 |
-| ota2, C2 1.35 and 3.78 pF | 396 (ss_hot, 1.35 pF) to 684 (ff_cold, 3.78 pF) | 40.5 (ff_cold, 3.78 pF) to 61.8 (ss_hot, 1.35 pF) | 48.5 to 58.9 |
+The RC extraction at tt (`signoff sim signoff/ota.toml ota1 ota2 ota5 --corner tt -D extraction=rc` at 2503f74 on 2026-12-20) differs from the C extraction of the run above as the table shows, so the C figures are not a bound on the RC ones.
 
-Even so ota1 misses 600 MHz at every corner but ff_cold, and ota2 misses 55 deg at every corner with 3.78 pF, so the sizes need another pass once the gate question of R3.2 is settled.
-The ota1 noise bench reads 2.22 nV/rtHz at 10 MHz at tt against the 1.74 nV/rtHz of the hand calculation above.
-The CMFB loop settles the output common mode to about 1 mV in a few nanoseconds; the rest of the 50 mV step then creeps over about a microsecond, because the step couples through the integrating capacitors into the summing nodes, whose common mode relaxes through the 100 kOhm resistors and the input capacitances.
-The DC loop-gain figure divides the closed-loop gain at 1 kHz by the gain at the crossover; at 1 kHz the closed loop reads 73 to 80 dB for ota1 where an open-loop .ac of the OTA with its outputs loaded reads 58.9 dB at tt, so the figure is not trusted until that measurement is replaced.
-The swing rows of ota5 miss by 15 mV and the ss_cold margin rows of ota2 and ota5 by 30 mV.
+| figure at tt | C extraction | RC extraction |
+|---|---|---|
+| ota2 crossover, c2 = 1.35 pF | 172.5 MHz | 191.9 MHz |
+| ota2 phase margin, c2 = 3.78 pF | 64.2 deg | 62.5 deg |
+| ota2 supply current | 0.660 mA | 0.654 mA |
+| ota5 crossover | 231.9 MHz | 240.3 MHz |
+| ota5 phase margin | 45.6 deg | 38.8 deg |
 
-The tests compare the benches' own code with a second simulation or method at tt: the HD3 integral with ngspice's Fourier analysis (within 1 dB), the margin script with every device's Vds and Vdsat read by name (within 0.5 mV), and the probe with the open-loop .ac broken at the inputs, which is a listed miss (tests/test_ota_cross.py).
+The RC bench of ota1 at tt did not finish within its 10 minutes (it reached the CM-step transient), which is why the rows run on the C extraction.
 
 ## Open items
 
-Every row of signoff/ota.toml stands in signoff/pending with its worst figure, because no layout is drawn yet and because most rows miss on the schematic.
+The rows that miss stand in signoff/pending with their worst figures.
 The finding on the gates goes with the plan's third review (R3.2 in doc/design_review.rst): sized by the rule at ss_cold they load each output with about the capacitance they switch, and with them this design's crossovers fall to about a quarter of the targets.
 comp_cap_removed cannot be judged while ota1_pm misses.
