@@ -58,11 +58,11 @@ echo "out_cm_mv = $&out_cm_mv"
 echo "margin: margin_mv"
 show all : vds vdss ids
 echo "margin: end"
-* A bias that misses VCM by more than 100 mV leaves nothing for the other
-* analyses to measure; on such a circuit each of them falls back to a slow
-* transient operating point, so the run ends here.
-if abs(out_cm_mv) > 100
-  echo "out_cm_mv is off by more than 100 mV: no further analysis"
+* A bias outside the output common-mode row's 30 mV leaves nothing for the
+* other analyses to measure; on such a circuit they fall back to slow
+* transient operating points or find no crossover, so the run ends here.
+if abs(out_cm_mv) > 30
+  echo "out_cm_mv is off by more than 30 mV: no further analysis"
   quit
 end
 alter vset dc = 0.74

@@ -82,6 +82,7 @@ Each section has a transmission gate on the OTA-output side (benches/integrator.
 The parameter sw = 0 shrinks every gate to one finger and shorts the gates that are on, which gives the figures without the gates' parasitics.
 
 A DC servo through a 1 GH inductor holds the differential outputs at VCM for the operating point and is open at every .ac frequency.
+A closed-loop bench whose output common mode misses VCM by more than the row's 30 mV ends after that figure, since its other analyses have nothing to measure.
 The DC loop-gain rows take the OTA's open-loop gain at 1 kHz with its outputs on 10 kOhm, which is the loop gain under unity feedback; in the integrator the feedback factor falls towards DC, where the integrating capacitor opens.
 Zero-volt probes at OUTP and OUTN give the differential and the common-mode loop gain by Tian's method.
 tests/test_probe_method.py holds that code against an ideal loop whose loop gain is known: it agrees within 0.01 dB and 0.1 deg.
@@ -120,7 +121,7 @@ That capacitance sits on the OTA's output, where the second stage must drive it 
 
 The figures below come from `signoff run signoff/ota.toml` as `.ci/run` ran it in a clean clone of commit 2503f74 on 2026-12-20.
 They are simulations of the C extraction of each cell's layout, with the trim and MODE gates in the ota1 and ota2 benches.
-In that run the ota1 integrator bench (benches/ota1.sp) did not finish within its 10 minutes at three corners, so its rows are not in this table; the next commit takes the DC iteration limit of 1000 out of the closed-loop benches, which made each failed Newton attempt ten times longer, and the CI run of that commit measures them.
+In that run the ota1 integrator bench (benches/ota1.sp) did not finish within its 10 minutes at three corners, so its rows are not in this table; commit 356d84b takes the DC iteration limit of 1000 out of the closed-loop benches, which made each failed Newton attempt ten times longer, and its CI run measures them (signoff/pending holds the worst figures).
 
 | cell | row | limit | worst on the extraction | where |
 |---|---|---|---|---|
