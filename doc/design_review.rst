@@ -175,7 +175,9 @@ Second review
      - filter_r_off, dac_polarity_inverted, comp_pair_missized and
        int_cap_halved in the fault list, each with the row that catches it.
      - Faults check of ``signoff/adcsf.toml`` and ``signoff/comparator.toml``.
-     - open (fanloop:review:R2.6_planted_faults and the four fault rows)
+     - open (fanloop:review:R2.6_planted_faults); comp_pair_missized stands
+       in ``signoff/comparator.toml``, caught by flash_thr; the other three
+       wait for the modulator
    * - R2.7
      - high
      - The planned NTF could not give the quantisation budget (58.7 dB

@@ -4,7 +4,8 @@ import subprocess
 import pytest
 from tclrun import ROOT, tcl as run_tcl
 
-SOURCES = ["magic/lib/rules.tcl", "magic/lib/draw.tcl", "magic/lib/channel.tcl", "magic/blocks/ota.tcl"]
+SOURCES = ["magic/lib/rules.tcl", "magic/lib/draw.tcl", "magic/lib/channel.tcl", "magic/lib/block.tcl",
+           "magic/blocks/ota.tcl"]
 
 
 def tcl(body):
@@ -20,7 +21,7 @@ def tcl(body):
     ("{} {{T 2} {C 0}}", "T T"),
 ])
 def test_row_order(row, order):
-    assert tcl(f"puts [fl::ota_row_order {row}]\n") == order
+    assert tcl(f"puts [fl::row_order {row}]\n") == order
 
 
 def test_halves():
@@ -34,7 +35,7 @@ foreach p $fl::ota_sizes {
     set n [dict create]
     dict for {blk plan} [fl::ota_plan $p] {
         foreach row [lrange $plan 1 end] {
-            foreach d [fl::ota_row_order {*}$row] { dict incr n $d }
+            foreach d [fl::row_order {*}$row] { dict incr n $d }
         }
     }
     foreach dev [fl::ota_devices $p] {

@@ -2,7 +2,7 @@
 import pytest
 from tclrun import tcl as run_tcl
 
-SOURCES = ["magic/lib/rules.tcl", "magic/blocks/ota.tcl"]
+SOURCES = ["magic/lib/rules.tcl", "magic/lib/block.tcl", "magic/blocks/ota.tcl"]
 
 
 def tcl(body):
@@ -40,7 +40,7 @@ def test_cells_and_ports():
 
 
 def test_resistor_units_chain_in_series():
-    rc, out, err = tcl("foreach d [fl::ota_res XRX A B {1 2 3}] { puts [lindex $d 2] }\n")
+    rc, out, err = tcl("foreach d [fl::res_units XRX A B {1 2 3}] { puts [lindex $d 2] }\n")
     assert rc == 0, err
     assert out.splitlines() == ["A XRX_2 VSS", "XRX_2 XRX_3 VSS", "XRX_3 B VSS"]
 

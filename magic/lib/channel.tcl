@@ -166,9 +166,10 @@ proc fl::ch_width {nets wide} {
 
 # Route terminals to tracks from x0, in the order of 'nets' (every
 # terminal's net must be there).  wide: {NET {track_width stub_width}} for
-# nets that carry current (others take the bus width).  Returns, for each of
-# 'ports' ({NAME INDEX}), {NAME INDEX x0 y0 x1 y1}: a box on its track's top.
-proc fl::ch_route {terms x0 nets ports {wide {}}} {
+# nets that carry current (others take the bus width); top, if given, is
+# the height to which the ports' tracks run.  Returns, for each of 'ports'
+# ({NAME INDEX}), {NAME INDEX x0 y0 x1 y1}: a box on its track's top.
+proc fl::ch_route {terms x0 nets ports {wide {}} {top ""}} {
     variable ch_m4
     variable ch_m5
     set ch_m4 {}
@@ -260,10 +261,10 @@ proc fl::ch_route {terms x0 nets ports {wide {}}} {
             default { error "ch_route: terminal kind [dict get $t kind]" }
         }
         set layer [expr {[dict get $t kind] in {m5 tm2} ? "metal5" : "metal4"}]
-        set top [expr {$layer eq "metal5" ? 5 : 4}]
+        set mtop [expr {$layer eq "metal5" ? 5 : 4}]
         set ht [expr {[dict get $tw $net] / 2.0}]
         fl::rect $layer [expr {min($x, $xt - $ht)}] [expr {$y - $hw}] [expr {max($x, $xt + $ht)}] [expr {$y + $hw}]
-        fl::ch_array $xt $y 3 $top [dict get $tw $net] $w
+        fl::ch_array $xt $y 3 $mtop [dict get $tw $net] $w
         dict lappend ends $net [list [expr {$y - $hw}] [expr {$y + $hw}]]
     }
     # Tracks, and the port boxes at each track's top.
@@ -277,6 +278,7 @@ proc fl::ch_route {terms x0 nets ports {wide {}}} {
         set xt [dict get $track $net]
         set ht [expr {[dict get $tw $net] / 2.0}]
         if {$yb - $ya < 1.0} { set yb [expr {$ya + 1.0}] }
+        if {$top ne "" && [dict exists $named $net]} { set yb [expr {max($yb, $top)}] }
         fl::rect metal3 [expr {$xt - $ht}] $ya [expr {$xt + $ht}] $yb
         if {[dict exists $named $net]} {
             lappend boxes [list $net [dict get $named $net] [expr {$xt - $ht}] [expr {$yb - $bw}] [expr {$xt + $ht}] $yb]
