@@ -80,7 +80,17 @@ The figures below come from `signoff run signoff/comparator.toml` on 2026-12-21,
 | each threshold within 10 mV of nominal, no mismatch | 1 | 1 at every corner | |
 | supply current at 148 MHz, ladder and IREF included | <= 0.6 mA | 0.414 to 0.618 mA, missed at ff_hot and ff_cold | ff_hot |
 
-The full form at ss_cold (`signoff sim signoff/comparator.toml flash --corner ss_cold --at full=1`, the same working tree) reads threshold errors of -1.0 to -1.6 mV for all seven comparators.
+The full form (`signoff sim signoff/comparator.toml flash --corner CORNER --at full=1`) finds each threshold's error by bisection, at four corners.
+The ss_cold run was made on the same working tree as the results; tt, ss_hot and ff_hot on commit 19bcc87 on 2026-12-21.
+
+| corner | threshold errors of comparators 0 to 6, mV |
+|---|---|
+| tt | -3.36, -3.83, -3.98, -2.89, -2.58, -2.58, -2.89 |
+| ss_hot | -2.42, -2.89, -3.05, -2.11, -1.49, -1.80, -2.42 |
+| ss_cold | -1.02, -1.33, -1.64, -1.17, -1.02, -1.02, -1.49 |
+| ff_hot | -6.33, -6.80, -6.95, -5.55, -5.55, -5.39, -5.86 |
+
+All seven move together with the corner, as the single comparator's own threshold does (-1.2 mV at ss_cold to -6.3 mV at ff_hot, comparator.md), so the layout of the comparator, not the ladder, sets most of the error.
 The supply current misses at the fast corners with the comparators' own current (comparator.md); signoff/pending holds the row.
 The fault comp_pair_missized (tests/faults/comp_pair_missized.patch) draws comparator 6 with its signal pair four times as wide, which moves its threshold by about -122 mV on the schematic, and the threshold row catches it in the same run.
 The flash's area is 66,006 um2, most of it the seven comparators' routing channels.
