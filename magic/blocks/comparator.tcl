@@ -154,27 +154,10 @@ proc fl::comparator_layout {p build} {
     set p [fl::comparator_check $p]
     set name [fl::comparator_name $p]
     if {[dict exists $comparator_drawn $name]} { return [dict get $comparator_drawn $name] }
-    set devices [dict create]
-    foreach dev [fl::comparator_devices $p] {
-        dict set devices [lindex $dev 0] [lrange $dev 1 end]
-    }
+    set devices [fl::device_dict [fl::comparator_devices $p]]
     set drawn [dict create]
-    set blocks [dict create]
-    dict for {blk plan} [fl::comparator_plan $p] {
-        set type [lindex $plan 0]
-        dict set blocks $blk [fl::mos_block ${name}_$blk $type [lrange $plan 1 end] $devices {}]
-        foreach row [lrange $plan 1 end] {
-            foreach dev [fl::row_order {*}$row] { dict incr drawn $dev }
-        }
-    }
-    set res {}
-    foreach side {A B} {
-        set units [lsort -dictionary [dict keys $devices XL${side}*]]
-        lassign [dict get $devices [lindex $units 0]] model nets params
-        set b [lindex [dict get $devices [lindex $units end]] 1 1]
-        lappend res [fl::res_block [lindex $nets 0] $b [list {*}$params [llength $units]] $build]
-        foreach u $units { dict incr drawn $u }
-    }
+    set blocks [fl::mos_blocks $name [fl::comparator_plan $p] $devices {} drawn]
+    set res [fl::res_blocks $devices $build drawn]
     fl::count_check $devices $drawn
 
     set gap 3.0

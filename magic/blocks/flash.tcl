@@ -81,8 +81,7 @@ proc fl::flash_layout {p build} {
     set p [fl::flash_check $p]
     set name [fl::flash_name $p]
     set cmp [fl::comparator_layout [dict get $p comparator] $build]
-    set devices [dict create]
-    foreach dev [fl::flash_devices $p] { dict set devices [lindex $dev 0] [lrange $dev 1 end] }
+    set devices [fl::device_dict [fl::flash_devices $p]]
 
     # Ladder: joint j is a Metal1 bar on the top row (odd j) between units.
     lassign [dict get $p ladder] w l

@@ -178,43 +178,19 @@ proc fl::ota_widths {} {
 proc fl::ota_layout {p build} {
     set p [fl::ota_check $p]
     set name [fl::ota_name $p]
-    set devices [dict create]
-    foreach dev [fl::ota_devices $p] {
-        dict set devices [lindex $dev 0] [lrange $dev 1 end]
-    }
+    set devices [fl::device_dict [fl::ota_devices $p]]
     set drawn [dict create]
+    set blocks [fl::mos_blocks $name [fl::ota_plan $p] $devices [fl::ota_widths] drawn]
+    set res [fl::res_blocks $devices $build drawn]
 
-    # Transistor blocks.
-    set blocks [dict create]
-    dict for {blk plan} [fl::ota_plan $p] {
-        set type [lindex $plan 0]
-        set b [fl::mos_block ${name}_$blk $type [lrange $plan 1 end] $devices [fl::ota_widths]]
-        dict set blocks $blk $b
-        foreach row [lrange $plan 1 end] {
-            foreach dev [fl::row_order {*}$row] { dict incr drawn $dev }
-        }
-    }
-
-    # Resistors (a group of rppd units XNAME1 ... in series) and capacitors,
-    # in the order of the device list.
-    set groups [dict create]
+    # Capacitors, in the order of the device list.
     set caps {}
-    foreach dev [fl::ota_devices $p] {
-        lassign $dev dname model nets params
-        if {$model eq "rppd"} {
-            dict lappend groups [regsub {[0-9]+$} $dname ""] $dname
-        } elseif {$model eq "cap_cmim"} {
+    dict for {dname d} $devices {
+        lassign $d model nets params
+        if {$model eq "cap_cmim"} {
             lappend caps [fl::cap_block ${name}_$dname {*}$nets $params $build]
             dict incr drawn $dname [lindex $params 1]
         }
-    }
-    set res {}
-    dict for {group units} $groups {
-        lassign [dict get $devices [lindex $units 0]] model nets params
-        set a [lindex $nets 0]
-        set b [lindex [dict get $devices [lindex $units end]] 1 1]
-        lappend res [fl::res_block $a $b [list {*}$params [llength $units]] $build]
-        foreach u $units { dict incr drawn $u }
     }
 
     fl::count_check $devices $drawn

@@ -206,3 +206,43 @@ proc fl::write_subckt {build name title ports devices} {
     close $f
     return $name
 }
+
+# The device list as a dict: name -> {model nets params}.
+proc fl::device_dict {devices} {
+    set out [dict create]
+    foreach dev $devices { dict set out [lindex $dev 0] [lrange $dev 1 end] }
+    return $out
+}
+
+# One transistor block a plan entry, cells NAME_BLOCK; counts each finger
+# drawn into the dict named by drawn_var.
+proc fl::mos_blocks {name plan devices widths drawn_var} {
+    upvar $drawn_var drawn
+    set blocks [dict create]
+    dict for {blk rows} $plan {
+        set type [lindex $rows 0]
+        dict set blocks $blk [fl::mos_block ${name}_$blk $type [lrange $rows 1 end] $devices $widths]
+        foreach row [lrange $rows 1 end] {
+            foreach dev [fl::row_order {*}$row] { dict incr drawn $dev }
+        }
+    }
+    return $blocks
+}
+
+# One res_array block a resistor (rppd units XNAME1 ... in series), in the
+# order of the device list; counts each unit drawn.
+proc fl::res_blocks {devices build drawn_var} {
+    upvar $drawn_var drawn
+    set groups [dict create]
+    dict for {dname d} $devices {
+        if {[lindex $d 0] eq "rppd"} { dict lappend groups [regsub {[0-9]+$} $dname ""] $dname }
+    }
+    set out {}
+    dict for {group units} $groups {
+        lassign [dict get $devices [lindex $units 0]] model nets params
+        set b [lindex [dict get $devices [lindex $units end]] 1 1]
+        lappend out [fl::res_block [lindex $nets 0] $b [list {*}$params [llength $units]] $build]
+        foreach u $units { dict incr drawn $u }
+    }
+    return $out
+}

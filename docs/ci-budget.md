@@ -6,13 +6,17 @@ The machine that CI runs on here has 8 cores (nproc).
 
 ## Time per configuration
 
-| part | minutes | measured in |
+The figures are the check times that `.ci/run` printed in a clean clone of 4d6a19a on 2026-12-21; the whole run took 39.6 minutes.
+
+| part | minutes | of which |
 |---|---|---|
-| unit tests (pytest) | 5.9 | `.ci/run` in a clean clone of 0b31cc2, 2026-12-21 |
-| signoff/primitives.toml | 4.3 | the same run (DRC 21 s, LVS 10 s, extraction 12 s, spec 103 s, faults 109 s) |
-| signoff/ota.toml | about 23 | the whole CI run of 0b31cc2 (2125 s) less the other parts; not timed alone |
-| signoff/comparator.toml | 10.8 | `signoff run signoff/comparator.toml` on 2026-12-21, on the working tree of the commit that adds it (spec 7.4 min, faults 3.4 min) |
-| signoff/adcsf.toml | under 1 | nothing of the modulator is built yet |
+| unit tests (pytest) | 5.6 | |
+| signoff/primitives.toml | 4.4 | spec 1.7, faults 2.2, DRC, LVS and extraction 0.6 |
+| signoff/ota.toml | 19.5 | spec 10.1, faults 8.7, DRC, LVS and extraction 0.9 |
+| signoff/comparator.toml | 11.0 | spec 7.3, faults 3.1, DRC, LVS and extraction 0.7 |
+| signoff/adcsf.toml | under 0.1 | nothing of the modulator is built yet |
+
+A configuration's minutes are the sum of its checks' times, and signoff runs some checks side by side, so the parts add up to a little more than the whole run.
 
 The comparator configuration's largest parts are the offset row's 60 seeds and the flash's threshold check (up to 14 transients of the extracted flash at each of the 7 corners).
 The flash's full form (`--at full=1`, a bisection of every threshold) takes about 8 minutes a corner and is run by hand for the datasheet, not in CI.

@@ -73,7 +73,7 @@ The supply row toggles the input between -0.6 and +0.6 V at every clock, so ever
 
 ## Results
 
-The figures below come from `signoff run signoff/comparator.toml` on 2026-12-21, on the working tree whose product files are those of the commit that adds this datasheet, on the C extraction at the 7 corners of the leaf blocks.
+The figures below come from `signoff run signoff/comparator.toml` on 2026-12-21, on the working tree whose product files are those of commit 19bcc87 (`.ci/run` in a clean clone of 4d6a19a, 2026-12-21, printed the same figures), on the C extraction at the 7 corners of the leaf blocks.
 
 | row | limit | result | worst at |
 |---|---|---|---|
