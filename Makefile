@@ -4,7 +4,7 @@ PY      ?= python3
 MAGIC   ?= magic
 SIGNOFF ?= signoff
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CONFIGS := signoff/primitives.toml signoff/ota.toml signoff/comparator.toml signoff/adcsf.toml
+CONFIGS := signoff/primitives.toml signoff/ota.toml signoff/comparator.toml signoff/logic.toml signoff/adcsf.toml
 
 .PHONY: all gen check-layout unit signoff test clean
 

@@ -83,6 +83,23 @@ Iq pn pp pwl(0 0 10n -31.75u 100n -31.75u 110n 0)
 
 Xdut inp inn outp outn fp fn vcmo iref vddo 0 ota1
 .nodeset v(outp)=0.6 v(outn)=0.6 v(fp)=0.6 v(fn)=0.6 v(inp)=0.6 v(inn)=0.6
+* Newton's starting point: the bench's operating point at the ss, tt and ff
+* supplies, read off the C extraction at 6546ac9 and rounded to 10 mV.
+* Without it Newton failed at two to five of the seven corners, as the
+* extraction's net numbering changed from build to build, and ngspice's
+* transient fallback then left the 1 GH servo unsettled (supply current up
+* to 1 % off) or failed outright (CI of 6546ac9 at sf).
+.func guess(ss, tt, ff) {vdd < 1.14 ? ss : vdd > 1.26 ? ff : tt}
+.nodeset v(vbd)={guess(0.32, 0.49, 0.66)} v(x1r)={guess(0.82, 0.94, 1.06)}
++ v(x2r)={guess(0.61, 0.59, 0.68)} v(xdut.cms)=0.6
++ v(xdut.s1)={guess(0.20, 0.25, 0.29)} v(xdut.sc)={guess(0.19, 0.24, 0.29)}
++ v(xdut.sr)={guess(0.23, 0.28, 0.32)} v(xdut.sb)={guess(0.19, 0.24, 0.28)}
++ v(xdut.xa)={guess(0.53, 0.72, 0.91)} v(xdut.xb)={guess(0.53, 0.72, 0.91)}
++ v(xdut.ya)={guess(0.42, 0.49, 0.56)} v(xdut.yb)={guess(0.42, 0.49, 0.56)}
++ v(xdut.ga)={guess(0.58, 0.53, 0.48)} v(xdut.gb)={guess(0.58, 0.53, 0.48)}
++ v(xdut.vbn)={guess(0.58, 0.53, 0.48)} v(xdut.vbc)={guess(0.88, 0.90, 0.91)}
++ v(xdut.vbp)={guess(0.48, 0.64, 0.80)} v(xdut.vcmfb)={guess(0.44, 0.60, 0.76)}
++ v(xdut.dc2)={guess(0.44, 0.59, 0.76)}
 * The C extraction leaves each rppd body a node joined to the rest by
 * capacitance only; 10 GOhm from every node to ground gives the operating
 * point a DC path there.

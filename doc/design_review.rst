@@ -148,7 +148,10 @@ Second review
        rising edges; RST aligns the divider.
      - Duty row (tran and stf at 40 % and 60 %); CKQ-to-CKD skew row; fault
        divider_unaligned.
-     - open (fanloop:review:R2.3_clock_duty)
+     - open (fanloop:bench:duty): adcsf_clk, the skew row clk_skew (met at
+       CLK2X duty 40, 50 and 60 %) and divider_unaligned (caught) are in
+       ``signoff/logic.toml``; the duty row of tran and stf waits for the
+       modulator
    * - R2.4
      - medium
      - The gating SNDR left out a quarter of the band: 10 log10(16/12) =
@@ -224,7 +227,10 @@ Third review
        the comparators through an identical gate with the same load.
      - Gate-pair delay row in ``signoff/logic.toml``; tau at every corner in
        stf.
-     - open (fanloop:review:R3.1_gate_pair)
+     - open (fanloop:review:R3.1_gate_pair): dac_drive and its copies in the
+       CKQ path are built; clk_matched_delay holds the difference within 20
+       ps of its tt value at every corner (``signoff/logic.toml``); tau in
+       stf waits for the modulator
    * - R3.2
      - high
      - Mid-rail switches at ss_cold bring as much capacitance as they switch.

@@ -2,7 +2,7 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc magic/gen.tcl
 # FL_CELLS, if set, names the cells to build (default: all of the sweep).
 set here [file dirname [file normalize [info script]]]
-foreach f {lib/rules.tcl lib/draw.tcl lib/guard_ring.tcl lib/rows.tcl lib/channel.tcl lib/block.tcl prim/diffpair_cc.tcl prim/mirror_cas.tcl prim/dac_unit.tcl prim/res_array.tcl prim/cap_array.tcl prim/sweep.tcl blocks/ota.tcl blocks/comparator.tcl blocks/flash.tcl} {
+foreach f {lib/rules.tcl lib/draw.tcl lib/guard_ring.tcl lib/rows.tcl lib/channel.tcl lib/block.tcl lib/strip.tcl prim/diffpair_cc.tcl prim/mirror_cas.tcl prim/dac_unit.tcl prim/res_array.tcl prim/cap_array.tcl prim/sweep.tcl blocks/ota.tcl blocks/comparator.tcl blocks/flash.tcl cells/logic.tcl} {
     source $here/$f
 }
 random seed 1
@@ -21,7 +21,7 @@ foreach item $fl::sweep {
     }
 }
 # Blocks, schematic and layout (build/blocks/NAME.gds).
-foreach {kind sizes} [list ota $fl::ota_sizes comparator $fl::comparator_sizes flash $fl::flash_sizes] {
+foreach {kind sizes} [list ota $fl::ota_sizes comparator $fl::comparator_sizes flash $fl::flash_sizes logic $fl::logic_sizes] {
     foreach p $sizes {
         set name [fl::${kind}_name [fl::${kind}_check $p]]
         if {$want ne "" && $name ni $want} { continue }

@@ -1,10 +1,11 @@
 """The comparator and flash benches' own measurements, on ideal stand-ins of known threshold, delay, kick and current."""
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from simrun import standin_config, standin_sim as sim
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "tests/fixtures/comparator_ideal.toml"
@@ -30,33 +31,9 @@ def standin(folder, **defaults):
     for name, value in defaults.items():
         text, count = re.subn(rf"(?m)^(\.subckt .* {name}=)\S+", rf"\g<1>{value}", text)
         assert count == 1, name
-    (folder / "standin.spice").write_text(text)
-    config = CONFIG.read_text().replace('"tests/fixtures/comparator_ideal.spice"', f'"{folder / "standin.spice"}"')
-    assert str(folder) in config
-    (folder / "standin.toml").write_text(config)
-    return folder / "standin.toml"
+    return standin_config(folder, text, CONFIG, "tests/fixtures/comparator_ideal.spice")
 
 
-def sim(config, bench, out, at=None):
-    """One `signoff sim` run at tt: (exit code, {figure: value} from the log, {row: status}, printed text, log)."""
-    command = ["signoff", "sim", str(config), bench, "--corner", "tt", "--schematic", "--out", str(out)]
-    if at:
-        command += ["--at", at]
-    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert run.returncode in (0, 1) and "Not a sign-off." in run.stdout, run.stdout + run.stderr
-    logs = sorted((Path(out) / "spec" / bench).glob("tt*/run.log"))
-    assert len(logs) == 1, logs
-    log = logs[0].read_text()
-    figures = {}
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=":
-            try:
-                figures[words[0]] = float(words[2])
-            except ValueError:
-                pass
-    rows = dict(re.findall(r"^row (\w+), ([^:]+):", run.stdout, re.M))
-    return run.returncode, figures, rows, run.stdout, log
 
 
 def ran(stdout, bench):

@@ -24,15 +24,17 @@ Tools the project needs, on PATH:
 - Release 1 step 3: res_array (3 sizes) and cap_array (3 sizes, one a 5-bit trim bank) with value, matching and bank rows; the cap unit value row is open (out of reach as written, 3 recorded attempts).
 - Release 2 step 4 (in progress): the integrator OTA (ota1, ota2, ota5) from magic/blocks/ota.tcl, schematic and layout (DRC, LVS and extraction in signoff/ota.toml), with their integrator benches and rows; several rows are unmet (signoff/pending, docs/datasheets/ota.md).
 - Release 2 step 5 (in progress): the clocked comparator and the 3-bit flash from magic/blocks/comparator.tcl and flash.tcl, schematic and layout (DRC, LVS and extraction in signoff/comparator.toml), with their benches, rows and the faults preamp_bypassed and comp_pair_missized; unmet rows stand in signoff/pending (docs/datasheets/comparator.md, flash.md).
+- Release 2 step 6 (in progress): own logic cells (inv_x1, inv_x4, nand2, dff_r), the DAC retiming gate dac_drive and the clock divider adcsf_clk from magic/cells/logic.tcl, each drawn as one strip of kit fingers (magic/lib/strip.tcl), with DRC, LVS and extraction in signoff/logic.toml, their benches, rows and the fault divider_unaligned; unmet rows stand in signoff/pending (docs/datasheets/logic.md, adcsf_clk.md).
 - Datasheets: docs/datasheets/; run records: runs/; CI time per configuration: docs/ci-budget.md.
 - Everything not built yet, and every unmet row, stands in signoff/pending; CI prints that list.
 
 ## Layout
 | folder | holds |
 |---|---|
-| magic/lib | shared Tcl: rules, grid snapping, via stacks, ports, the MOS finger wrapper, guard_ring, the rows of fingers, the routing channel, the blocks a leaf cell is built of |
+| magic/lib | shared Tcl: rules, grid snapping, via stacks, ports, the MOS finger wrapper, guard_ring, the rows of fingers, the routing channel, the blocks a leaf cell is built of, the strip of a logic cell |
 | magic/prim | primitive procs and the size sweep (sweep.tcl) |
 | magic/blocks | leaf blocks: the OTA, the comparator and the flash |
+| magic/cells | logic cells, dac_drive and adcsf_clk |
 | benches | ngspice decks |
 | checks | layout checks (KLayout Python) |
 | signoff | configurations, the locked limits copy, pending |
