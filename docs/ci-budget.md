@@ -16,6 +16,10 @@ The figures are the check times that `.ci/run` printed in a clean clone of 4d6a1
 | signoff/comparator.toml | 11.0 | spec 7.3, faults 3.1, DRC, LVS and extraction 0.7 |
 | signoff/adcsf.toml | under 0.1 | nothing of the modulator is built yet |
 
+signoff/logic.toml came after that run: `signoff run signoff/logic.toml` on the working tree of db0ecbc, 2026-12-21, took 14.2 minutes (spec 12.0, faults 2.2, DRC, LVS and extraction 0.8).
+Its largest parts are benches/adcsf_clk.sp with the extracted flash and seven dac_drive gates (about 5 minutes of one core a corner) and the 22 runs of benches/adcsf_clk_duty.sp (the three duty cycles at every corner and the 296 MHz mode).
+The same commit's ota1 benches start Newton from each supply's operating point; in a working-tree run of `signoff run signoff/ota.toml` on 2026-12-21 its spec check took 4.3 minutes against 10.1 above.
+
 A configuration's minutes are the sum of its checks' times, and signoff runs some checks side by side, so the parts add up to a little more than the whole run.
 
 The comparator configuration's largest parts are the offset row's 60 seeds and the flash's threshold check (up to 14 transients of the extracted flash at each of the 7 corners).
