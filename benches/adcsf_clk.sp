@@ -97,13 +97,14 @@ let dly_fall_ps = fall / 2 * 1e12
 echo "dly_ps = $&dly_ps"
 echo "dly_fall_ps = $&dly_fall_ps"
 
-* phases: CQ rises near 1 ns + (7, 9) T2, CKD a period later
+* phases: two CQ rises from 6.5 T2, each with the first CKD rise after it
 let from = 1n + 6.5 * $t2
 set from = "$&from"
 let sum = 0
 foreach k 1 2
   meas tran cq when v(xdut.cq)=$half rise=$k from=$from
-  meas tran cd when v(ckd)=$half rise=$k from=$from
+  set cqt = "$&cq"
+  meas tran cd when v(ckd)=$half rise=1 from=$cqt
   let sum = sum + (cd - cq - $t2)
 end
 let skew_ps = sum / 2 * 1e12

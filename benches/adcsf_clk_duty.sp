@@ -82,7 +82,8 @@ if $f gt 400e6
   quit
 end
 
-* phases: CQ rises near 1 ns + (11, 13, 15, 17) T2, CKD a period later
+* phases: four CQ rises from 10.5 T2, each with the first CKD rise after
+* it, so that a divider in either phase pairs the right edges
 let from = 1n + 10.5 * $t2
 set from = "$&from"
 let sum = 0
@@ -90,7 +91,8 @@ let k = 1
 while k le 4
   set k = "$&k"
   meas tran cq when v(xdut.cq)=$half rise=$k from=$from
-  meas tran cd when v(ckd)=$half rise=$k from=$from
+  set cqt = "$&cq"
+  meas tran cd when v(ckd)=$half rise=1 from=$cqt
   let sum = sum + (cd - cq - $t2)
   let k = k + 1
 end

@@ -181,9 +181,6 @@ def test_divider_that_ignores_reset_is_not_aligned(tmp_path):
     assert code == 1
 
 
-@pytest.mark.xfail(strict=True, reason="skew_ps pairs CQ's and CKD's rising edges in order from 1 ns + 10.5 T2, "
-                   "which holds only if CQ rises first, as after an aligned reset; a divider in the other phase "
-                   "prints its skew less two CLK2X periods")
 def test_skew_of_a_divider_in_the_other_phase(tmp_path):
     code, figures, rows, stdout, _ = sim(standin(tmp_path, adcsf_clk={"reset": 0}), "adcsf_clk_duty", tmp_path / "out")
     assert ran(stdout, "adcsf_clk_duty"), stdout

@@ -65,6 +65,8 @@ proc fl::strip_cell {name devices ports build} {
     set tw [fl::r tap_w]
     set bw [fl::r wire]
     set ext [expr {[fl::r via_box] / 2.0 + [fl::r enc]}]
+    # Gate verticals as wide as the gate contact's Metal1: a narrower wire
+    # leaves a notch that M1.b flags.
     set gw 0.26
     set sdx [dict get $gn sd_x]
     if {abs($sdx - [dict get $gp sd_x]) > 1e-6} { error "strip: $name: the two finger sizes place their strips apart" }

@@ -6,19 +6,19 @@ The machine that CI runs on here has 8 cores (nproc).
 
 ## Time per configuration
 
-The figures are the check times that `.ci/run` printed in a clean clone of 4d6a19a on 2026-12-21; the whole run took 39.6 minutes.
+The figures are the check times that `.ci/run` printed in a clean clone of 342857c on 2026-12-21; the whole run took 41.9 minutes.
 
 | part | minutes | of which |
 |---|---|---|
-| unit tests (pytest) | 5.6 | |
-| signoff/primitives.toml | 4.4 | spec 1.7, faults 2.2, DRC, LVS and extraction 0.6 |
-| signoff/ota.toml | 19.5 | spec 10.1, faults 8.7, DRC, LVS and extraction 0.9 |
-| signoff/comparator.toml | 11.0 | spec 7.3, faults 3.1, DRC, LVS and extraction 0.7 |
+| unit tests (pytest) | 5.2 | |
+| signoff/primitives.toml | 3.4 | spec 1.3, faults 1.8, DRC, LVS and extraction 0.4 |
+| signoff/ota.toml | 7.7 | spec 3.3, faults 3.8, DRC, LVS and extraction 0.6 |
+| signoff/comparator.toml | 8.9 | spec 5.8, faults 2.5, DRC, LVS and extraction 0.6 |
+| signoff/logic.toml | 17.9 | spec 13.8, faults 3.3, DRC, LVS and extraction 0.7 |
 | signoff/adcsf.toml | under 0.1 | nothing of the modulator is built yet |
 
-signoff/logic.toml came after that run: `signoff run signoff/logic.toml` on the working tree of db0ecbc, 2026-12-21, took 14.2 minutes (spec 12.0, faults 2.2, DRC, LVS and extraction 0.8).
-Its largest parts are benches/adcsf_clk.sp with the extracted flash and seven dac_drive gates (about 5 minutes of one core a corner) and the 22 runs of benches/adcsf_clk_duty.sp (the three duty cycles at every corner and the 296 MHz mode).
-The same commit's ota1 benches start Newton from each supply's operating point; in a working-tree run of `signoff run signoff/ota.toml` on 2026-12-21 its spec check took 4.3 minutes against 10.1 above.
+The ota configuration took 19.5 minutes in the CI run of 4d6a19a; its ota1 benches now start Newton from each supply's operating point (docs/datasheets/ota.md), so no operating point falls back to ngspice's slow transient.
+The logic configuration's largest parts are benches/adcsf_clk.sp with the extracted flash and seven dac_drive gates (about 5 minutes of one core a corner) and the 22 runs of benches/adcsf_clk_duty.sp (the three duty cycles at every corner and the 296 MHz mode).
 
 A configuration's minutes are the sum of its checks' times, and signoff runs some checks side by side, so the parts add up to a little more than the whole run.
 

@@ -60,12 +60,13 @@ The row cannot be met while the flash's clock input stays at 453 fF; most of it 
 | benches/adcsf_clk.sp | with the extracted flash, seven extracted dac_drive gates (the first driving five DAC units) and the wiring: the DAC switch gates' mean 50 % time after a CKD edge minus CKQ's 50 % time at the flash before it, minus Ts/2 |
 | benches/adcsf_clk_duty.sp | the same with the loads as capacitors (453 fF and 174 fF plus the wiring), at CLK2X duty 40, 50 and 60 %: CKD rising minus CQ rising minus Ts/2, CKQ's duty, the CLK2X edge of the first CKQ rise after RST falls for two releases an odd number of edges apart, the supply current, and CKQ's period at 592 MHz |
 
-CQ is the point of the CKQ path equivalent to CKD (both leave a buffer of the same kind), so the skew row compares those two; the copies' delay is the subject of the matched-delay row.
+CQ is the point of the CKQ path equivalent to CKD (both leave a buffer of the same kind), so the skew row compares those two, each CQ rise with the first CKD rise after it; the copies' delay is the subject of the matched-delay row.
 The capacitors let the three duty cycles and the 296 MHz mode run in about a minute each; at 50 % the skew that benches/adcsf_clk.sp prints with the extracted loads is the cross-check (Results).
 
 ## Results
 
 The figures below come from `signoff run signoff/logic.toml` on 2026-12-21, on the working tree whose product files are those of commit db0ecbc, C extraction at the 7 corners of the leaf blocks.
+`.ci/run` in a clean clone of 342857c, 2026-12-21, gave the same figures within 0.01 ps.
 DRC, LVS and extraction pass for dac_drive (631 um2) and adcsf_clk (4702 um2).
 
 | row | limit | result | worst corner |

@@ -75,6 +75,7 @@ tests/test_logic_cells.py checks the device lists and the strip's pure-Tcl piece
 ## Results
 
 The figures below come from `signoff run signoff/logic.toml` on 2026-12-21, on the working tree whose product files (generators, benches, configuration) are those of commit db0ecbc.
+`.ci/run` in a clean clone of 342857c, 2026-12-21, gave the same figures within 0.01 ps.
 They are simulations of the C extraction of each cell at the 7 corners of the leaf blocks.
 DRC, LVS and extraction pass for every cell.
 
