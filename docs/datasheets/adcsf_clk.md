@@ -96,7 +96,7 @@ The matched delay moves by 20.1 ps from ff_cold to ss_cold, inside the row's 40 
 The falling gate edges, which take the clock's nmos without its inverter, lead the rising ones by 40 to 119 ps and move by 59 ps over the corners; the copies repeat only the rising edges, so the switch pair's crossing keeps part of that spread, which the tau of the stf bench (Release 3) will measure.
 
 A first version of the benches put 231 fF in place of the seven dac_drive CK inputs, the charge that benches/clk_loads.sp read for the channel-drawn dac_drive.
-With the strip-drawn cells and 11 load pairs on CQ the skew read +1 ps on that capacitor and -30 ps with the extracted gates at tt (working-tree runs on 2026-12-21, not committed): a capacitor of equal charge does not give the gates' delay, so the duty bench now carries the seven extracted dac_drive gates and only the flash as a capacitor, whose load the skew does not see.
+With the strip-drawn cells and 11 load pairs on CQ the skew read +1 ps on that capacitor and -30 ps with the extracted gates at tt (working-tree runs of `signoff sim signoff/logic.toml adcsf_clk_duty --corner tt` and `signoff sim signoff/logic.toml adcsf_clk --corner tt` on 2026-12-21, between 6546ac9 and db0ecbc, not committed): a capacitor of equal charge does not give the gates' delay, so the duty bench now carries the seven extracted dac_drive gates and only the flash as a capacitor, whose load the skew does not see.
 
 The load inputs, from `signoff sim signoff/logic.toml clk_loads` on the same working tree and date: the flash's CKQ input takes 437 to 465 fF and seven dac_drive CK inputs 171 to 177 fF over the corners (453 and 174 fF at tt).
 

@@ -11,7 +11,7 @@ The slave's two nodes S1 and S2 are each written from the master by a clocked in
 The divider of adcsf_clk relies on that: its CKQ and CKD phases come from Q and QB.
 While CK is low, two keepers hold the slave: S2 = NOR(S1, R) and S1 = NAND(S2, RB).
 R therefore sets both slave nodes at once whatever the clock, and the master's NOR forces M2 low, so Q falls and stays low until the first rising edge of CK after R falls.
-An earlier version with an inverter in place of the NAND keeper, drawn in the channel layout below, lost R pulses of 0.3 and 0.8 ns that came while CK was low, since S1 followed S2 only through the keeper (working-tree runs of benches/dff.sp at tt on 2026-12-21, not committed).
+An earlier version with an inverter in place of the NAND keeper, drawn in the channel layout below, lost R pulses of 0.3 and 0.8 ns that came while CK was low, since S1 followed S2 only through the keeper (working-tree runs of `signoff sim signoff/logic.toml dff --corner tt` on 2026-12-21, between db0ecbc's parent 6546ac9 and db0ecbc, not committed).
 
 ## Ports
 
@@ -42,7 +42,7 @@ The nmos fingers sit half a pitch to the right of the pmos fingers, so no vertic
 That costs a pitch of twice a finger's own width (2.04 um).
 
 The comparator's channel layout (two columns of guard-ringed blocks around a routing channel) was the first try for these cells.
-It passed DRC and LVS, but in working-tree runs on 2026-12-21 (not committed) its flip-flop carried 30 to 50 fF of wiring on each inner net and read a clock-to-Q of 639 ps at tt, and an inv_x1 into four inv_x1 read 122 ps.
+It passed DRC and LVS, but in working-tree runs of `signoff sim signoff/logic.toml dff --corner tt` and `signoff sim signoff/logic.toml gates --corner tt` on 2026-12-21 (between 6546ac9 and db0ecbc, not committed) its flip-flop carried 30 to 50 fF of wiring on each inner net and read a clock-to-Q of 639 ps at tt, and an inv_x1 into four inv_x1 read 122 ps.
 The strip reads 314 ps and 52 ps with the same devices (Results).
 
 ## Hand calculations

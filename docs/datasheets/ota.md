@@ -85,7 +85,7 @@ A DC servo through a 1 GH inductor holds the differential outputs at VCM for the
 A closed-loop bench whose output common mode misses VCM by more than the row's 30 mV ends after that figure, since its other analyses have nothing to measure.
 The ota1 benches (ota1.sp, ota1_hd3.sp) give Newton a starting point: the node voltages of the bench's operating point at the ss, tt and ff supplies, read off the C extraction at 6546ac9 and rounded to 10 mV.
 Without it the operating point failed Newton at two to five of the seven corners, depending on how the extraction numbered the nets in each build, and ngspice fell back to a transient that left the 1 GH servo unsettled; the supply current then read up to 1 % off, and in the CI run of 6546ac9 that transient failed at sf.
-With the starting point, the operating points of the CI runs' three builds at 6546ac9 and before, re-run by hand on 2026-12-21, converged at all seven corners without the fallback and gave one supply current a corner, whatever the build.
+With the starting point, the operating points of three CI builds (clean clones of 2503f74, 4d6a19a and 6546ac9), re-run by hand on 2026-12-21 with `ngspice -b` on each corner's run.sp of build/signoff/ota/spec/ota1 with its control block cut to the operating point, converged at all seven corners without the fallback and gave one supply current a corner, whatever the build.
 The DC loop-gain rows take the OTA's open-loop gain at 1 kHz with its outputs on 10 kOhm, which is the loop gain under unity feedback; in the integrator the feedback factor falls towards DC, where the integrating capacitor opens.
 Zero-volt probes at OUTP and OUTN give the differential and the common-mode loop gain by Tian's method.
 tests/test_probe_method.py holds that code against an ideal loop whose loop gain is known: it agrees within 0.01 dB and 0.1 deg.
