@@ -1,14 +1,18 @@
-"""Hand calculations of the rppd and cap_cmim units (analysis/passives.py) against signoff's runs."""
+"""Hand calculations of the rppd and cap_cmim units (analysis/passives.tcl) against signoff's runs."""
+import os
 import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "analysis"))
 sys.path.insert(0, str(ROOT / "tests"))
-import passives  # noqa: E402
 import simrun  # noqa: E402
+from tclrun import Procs  # noqa: E402
+
+passives = Procs(["analysis/passives.tcl"], "passives")
+kitvalues = Procs(["analysis/kitvalues.tcl"], "kitvalues")
+MODELS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
 
 # Each corner of signoff/primitives.toml as (resistor or capacitor corner, temperature).
 CORNERS = {"tt": ("typ", 27), "ss_hot": ("wcs", 85), "ss_cold": ("wcs", -40), "ff_cold": ("bcs", -40),
@@ -25,7 +29,7 @@ def test_rppd_card_reads_the_kit():
 def test_rppd_hand_numbers():
     card = passives.rppd_card()
     # 260 x 5 / 1.012 + 2 x 35 = 1354.58 Ohm (a schematic ngspice run of one unit gave 1354.59 Ohm)
-    assert passives.rppd_ohm(card, 1, 5, "typ", 27, extracted=False) == pytest.approx(1354.58, abs=0.01)
+    assert passives.rppd_ohm(card, 1, 5, "typ", 27, False) == pytest.approx(1354.58, abs=0.01)
     # extracted 2/20 um: 260 x 20 / 2.012 + 2 x 30.5 / 2 = 2614.99 Ohm
     assert passives.rppd_ohm(card, 2, 20, "typ", 27) == pytest.approx(2614.99, abs=0.01)
     # 85 C, wcs: 286 x 9.9404 x 1.011226 + 30.5 x 0.9449 = 2903.62 Ohm
@@ -66,15 +70,60 @@ def test_missing_model_files_fail(tmp_path):
 
 def test_garbled_corner_file_fails(tmp_path):
     for name in ("resistors_mod.lib", "resistors_mod_mismatch.lib"):
-        (tmp_path / name).write_text((Path(passives.os.environ["PDK_ROOT"]) / passives.MODELS / name).read_text())
+        (tmp_path / name).write_text((MODELS / name).read_text())
     (tmp_path / "cornerRES.lib").write_text(".LIB res_typ\n.param rsh_rppd = 2x60\n.ENDL res_typ\n")
     with pytest.raises(ValueError):
         passives.rppd_card(tmp_path)
 
 
+def resistor_kit(folder, sections):
+    """The kit's rppd files with a cornerRES.lib of the given {section: body} in that order."""
+    for name in ("resistors_mod.lib", "resistors_mod_mismatch.lib"):
+        (folder / name).write_text((MODELS / name).read_text())
+    (folder / "cornerRES.lib").write_text("".join(f".LIB res_{name}\n{body}\n.ENDL res_{name}\n"
+                                                  for name, body in sections.items()))
+    return folder
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_corner_sections_picked_by_name_both_orders(tmp_path, order):
+    sections = {"typ_mismatch": ".param rsh_rppd = 999", "typ": ".param xrsh_rppd = 998\n.param rsh_rppd = 260",
+                "bcs": ".param rsh_rppd = 234\n.param xrsh_rppd = 997", "wcs": ".param rsh_rppd = 286"}
+    card = passives.rppd_card(resistor_kit(tmp_path, dict(list(sections.items())[::order])))
+    assert card["rsh"] == {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
+
+
+def test_section_without_its_value_fails(tmp_path):
+    # res_typ ends at its own .ENDL: the next section's value is not res_typ's.
+    sections = {"typ": "* none", "bcs": ".param rsh_rppd = 234", "wcs": ".param rsh_rppd = 286"}
+    with pytest.raises(ValueError):
+        passives.rppd_card(resistor_kit(tmp_path, sections))
+
+
 def test_value_not_arithmetic_fails():
     with pytest.raises(ValueError):
-        passives.number("exp(1)")
+        kitvalues.number("exp(1)")
+
+
+@pytest.mark.parametrize("text,value", [
+    ("0.9*1.5E-15", 1.35e-15), ("'260.0'", 260.0), ("-(2-5)", 3.0), ("--1", 1.0), ("2*-3", -6.0),
+    ("8/2/2", 2.0), ("2-3-4", -5.0), ("1-2*3", -5.0), ("2*3-1", 5.0), ("007.5", 7.5), ("1.e5", 1e5),
+    ("'2.5254e-08 -((1-0)*8.85e-09 ) '", 2.5254e-08 - 8.85e-09),
+])
+def test_value_arithmetic(text, value):
+    assert kitvalues.number(text) == pytest.approx(value, rel=1e-15)
+
+
+@pytest.mark.parametrize("text", ["2**3", "2//3", "1%2", "+-", "+1", "1-+2", "2x60", "1e", "010", "1.2.3",
+                                  "1 2", "(1", "1)", "()", "", "' 2'"])
+def test_value_just_past_arithmetic_fails(text):
+    with pytest.raises(ValueError):
+        kitvalues.number(text)
+
+
+def test_value_dividing_by_zero_fails():
+    with pytest.raises(ZeroDivisionError):
+        kitvalues.number("1/(2-2)")
 
 
 def run_bench(bench):

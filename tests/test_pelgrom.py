@@ -1,17 +1,16 @@
-"""Pelgrom hand calculation (analysis/pelgrom.py) and the Monte Carlo offset rows."""
-import math
-import os
+"""Pelgrom hand calculation (analysis/pelgrom.tcl) and the Monte Carlo offset rows."""
+import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "analysis"))
 sys.path.insert(0, str(ROOT / "tests"))
-import pelgrom  # noqa: E402
 import simrun  # noqa: E402
+from tclrun import Procs  # noqa: E402
 
+pelgrom = Procs(["analysis/pelgrom.tcl"], "pelgrom")
 KIT = {"nmos": {"delvto_mm": 0.0039, "factuo_mm": 0.005, "dw_mm": 4e-9, "dl_mm": 2e-9},
        "pmos": {"delvto_mm": 0.0022, "factuo_mm": 0.0033, "dw_mm": 4e-9, "dl_mm": 2e-9}}
 
@@ -58,6 +57,22 @@ def test_coefficient_out_of_range_fails(tmp_path):
 
 def test_fixture_reads_like_the_kit():
     assert pelgrom.kit_coefficients(ROOT / "tests/fixtures/moslv_mismatch_ok.lib") == KIT
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_parameters_picked_by_whole_name_both_orders(tmp_path, order):
+    # A longer name and a commented line carry other values.
+    lines = (ROOT / "tests/fixtures/moslv_mismatch_ok.lib").read_text().splitlines()
+    lines += [".param sg13g2_lv_nmos_delvto_mm_hv = 0.5", "* .param sg13g2_lv_pmos_delvto_mm = 0.7"]
+    path = tmp_path / "lines.lib"
+    path.write_text("\n".join(lines[::order]) + "\n")
+    assert pelgrom.kit_coefficients(path) == KIT
+
+
+def test_command_line_prints_the_offset():
+    run = subprocess.run(["tclsh", "analysis/pelgrom.tcl", "pmos", "4", "1", "8", "0.145"], cwd=ROOT,
+                         capture_output=True, text=True, timeout=30)
+    assert run.returncode == 0 and run.stdout == "sigma_vos_mv = 0.5629\n", run.stdout + run.stderr
 
 
 def test_bad_size_fails():

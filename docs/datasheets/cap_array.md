@@ -21,7 +21,7 @@
 - Area: the run record named under Figures.
 
 ## Hand calculation (written before the first simulation; sets the limits)
-The kit's model card (capacitors_mod.lib, cmim_core; cornerCAP.lib), as analysis/passives.py computes it:
+The kit's model card (capacitors_mod.lib, cmim_core; cornerCAP.lib), as analysis/passives.tcl computes it:
 - C = carea x u^2 + cjsw x 4u: carea 1.5 fF/um2 (typ), x0.9 (bcs), x1.1 (wcs); cjsw 0.04 fF/um; tc1 3.6e-6 /K.
 - 5 x 5 um unit: 34.54 (ff_cold) to 42.06 (ss_hot) fF; 38.3 fF at tt. Limit (project's own): 33.9 to 42.9 fF, the hand range +-2 %, at every corner.
 - Matching (cap_carea_mm: agauss sigma 1 % um / sqrt(area)): 0.2 % for 5 x 5 um. Limit: 0.3 %.

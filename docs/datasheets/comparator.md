@@ -62,7 +62,7 @@ At the top threshold only XIA and XRB conduct and their common source follows ha
 The same .op with 1 mV of input reads 3.03 and 2.55.
 
 Offset.
-The kit's nmos threshold coefficient is 3.9 mV um (analysis/pelgrom.py reads it from the kit), so each 8 um2 preamp device has 1.95 mV of threshold sigma.
+The kit's nmos threshold coefficient is 3.9 mV um (analysis/pelgrom.tcl reads it from the kit), so each 8 um2 preamp device has 1.95 mV of threshold sigma.
 At the middle threshold all four devices count, 2 x 1.95 = 3.9 mV.
 The latch input pair (0.78 um2 a device, 4.4 mV each, 6.2 mV as a pair) counts divided by the preamp gain, 2.1 mV, and the cross-coupled pairs add about 1 mV more.
 The estimate is 4.6 mV against the limit of 8 mV.

@@ -31,10 +31,10 @@
 - DAC1's seven units take about 0.027 mm2 of the 0.25 mm2 stretch row.
 
 ## Hand calculation (before the first simulation; sets the limits)
-- Sigma of the unit current: limit 0.1 % (architecture, DAC unit cell line; design review DR11). Pelgrom: (sigma I/I)^2 = ((gm/Id A_VT)^2 + A_beta^2)/(W L) + width and length terms + (gds/Id A_VT)^2/(W L)cascode (analysis/pelgrom.py, source_sigma_pct).
+- Sigma of the unit current: limit 0.1 % (architecture, DAC unit cell line; design review DR11). Pelgrom: (sigma I/I)^2 = ((gm/Id A_VT)^2 + A_beta^2)/(W L) + width and length terms + (gds/Id A_VT)^2/(W L)cascode (analysis/pelgrom.tcl, source_sigma_pct).
 - Unit current with a fixed reference current: within +-1 % of 17.14 uA, the Zt budget's DAC1-to-IREF ratio line; the bench's reference branch is a replica (source, cascode, on switch), so the estimate is a few tenths of a percent.
 - Output resistance at 0.6 V: at least 1 MOhm (architecture).
-- Settling to 1 % after a 50 ps latch edge: at most 0.8 ns (architecture). RC: the switch node X2 discharges through the on switch in deep triode, tau = C(X2) x Vsd / Iu (analysis/settle.py).
+- Settling to 1 % after a 50 ps latch edge: at most 0.8 ns (architecture). RC: the switch node X2 discharges through the on switch in deep triode, tau = C(X2) x Vsd / Iu (analysis/settle.tcl).
 
 ## Design history
 - First DAC1 sizes: source 4/10 um x 8 (320 um2) at gm/Id 5.4 /V (a DC sweep of the device at tt): hand sigma 0.068 %; cascode 8/0.5 um x 2, VBC = VBP - 0.05 V.

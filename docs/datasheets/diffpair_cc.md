@@ -34,7 +34,7 @@ Bench: 100 uA a side (ideal 200 uA tail), drains held at a fixed voltage, gates 
 - Offset (Pelgrom, the kit's coefficients in sg13g2_moslv_mismatch.lib: nmos 3.9 mV.um and 0.5 %.um, pmos 2.2 mV.um and 0.33 %.um): sigma(Vos) = sqrt(2) x hypot(A_VT, Id/gm x A_beta) / sqrt(W L).
   - nmos 32/1 um, Id/gm = 0.082 V: 0.98 mV; limit 1.4 mV (30 samples estimate sigma within about +-13 %, one sigma).
   - pmos 32/1 um, Id/gm = 0.145 V: 0.56 mV; limit 0.8 mV.
-- The test tests/test_pelgrom.py compares each Monte Carlo sigma with this formula (analysis/pelgrom.py, Id/gm from the same run's gm) within 0.65 to 1.35.
+- The test tests/test_pelgrom.py compares each Monte Carlo sigma with this formula (analysis/pelgrom.tcl, Id/gm from the same run's gm) within 0.65 to 1.35.
 
 ## Figures
 From `signoff run signoff/primitives.toml` at commit 65d4b62, 2026-12-20 (runs/2026-12-20-primitives-65d4b62.md); extracted netlists (parasitics rc). The same rows read the same at commit 9bfb176 (runs/2026-12-20-primitives-9bfb176.md).

@@ -20,7 +20,7 @@
 - Area: the run record named under Figures.
 
 ## Hand calculation (written before the first simulation; sets the limits)
-The kit's model card (resistors_mod.lib, r3_cmc; cornerRES.lib), as analysis/passives.py computes it:
+The kit's model card (resistors_mod.lib, r3_cmc; cornerRES.lib), as analysis/passives.tcl computes it:
 - R = rsh x L / (W + 0.006 um + xw 0.006 um) x (1 + tc1 dT + tc2 dT^2) + 2 x (35 - 4.5) Ohm.um / W x (1 + tc1rc dT); rsh 260 (typ), 234 (bcs), 286 (wcs) Ohm/sq; tc1 170e-6 /K, tc2 0.4e-6 /K2, tc1rc -950e-6 /K; dT from 27 C.
 - 2/20 um unit: 2336.2 (ff_cold) to 2903.6 (ss_hot) Ohm; 2615.0 Ohm at tt. Limit (project's own): 2290 to 2962 Ohm, the hand range +-2 %, at every corner.
 - Matching (r3_cmc mismatch: smm_rsh 1.5 %.um, smm_w 0.01 um, smm_l 0.01 um): sigma(R)/R = sqrt(1.5^2/(W L) + (smm_w/(W sqrt L))^2 + (smm_l/(L sqrt W))^2) = 0.265 % for 2/20 um. Limit: 0.4 %.
