@@ -1,35 +1,5 @@
 #!/usr/bin/env python3
-"""Layout check of the fanloop primitives (GDS, IHP SG13G2).
-
-    python3 checks/layout_check.py GDS [GDS ...]
-
-One line per file: CELL: PASS, or CELL: FAIL: <message>[; <message> ...].
-Exit 0 all pass, 1 any cell fails, 2 any file cannot be checked (missing,
-unreadable, garbled, unknown cell prefix, or lacking what its rules read:
-side labels, gates, resistor bodies, MIM units, T<char>/BOT labels, or a
-ring but no B label).  With no net B the dummy rule cannot run: the cell
-fails and its message says so.
-
-Rule set by the top cell's name prefix:
-  diffpair_cc_  sides: gate on G1 / G2; equal gate area
-  mirror_cas_   sides: a source/drain on XR (reference) / XO (output); any area ratio
-  dac_unit_     sides: gate on SWP / SWN, in the switch row only; equal gate area
-  res_array_    rppd bodies (PolyRes), no sides
-  cap_array_    cap_cmim units (MIM), no guard ring
-Transistor cells: a closed, strapped guard ring of the tap type its gates need
-(pSD gates: ntap in NWell without pSD; others: ptap in pSD, out of NWell);
-every row starts and ends with a dummy (gate on net B) and holds no other,
-each end dummy at the row's finger pitch (the median spacing of its other
-fingers) and of their gate size; in every sided row each other finger has one side, the side centroids
-coincide in x per row and in x and y over the cell.
-res_array: a closed, strapped ptap ring around every body; every row of
-bodies starts and ends with a dummy (both GatPoly ends on net B) and holds no
-other; EXTBlock over every body.
-cap_array: the MIM units fill a rectangular grid whose outer ring is all
-dummies (the TopMetal1 over a unit's Vmim on the net of the Metal5 sheet
-under it, named BOT); inside the ring no hole, no top plate on no net, no
-top plate shorted to BOT, and at least one unit on a T<char> net.
-"""
+"""Layout check of the fanloop primitives (docs/layout-check.md)."""
 import os
 import re
 import sys
@@ -43,6 +13,9 @@ FLOAT_EPS_UM = 1e-9        # float noise, not a tolerance
 # one moved further out no longer gives the end finger a neighbour's edge.
 DUMMY_PITCH_TOL_UM = 0.05  # dummy to its neighbour against the row's pitch
 DUMMY_SIZE_TOL_UM = 0.005  # dummy gate width and length against the row's (one grid step)
+# Every point of a tap lies within this of a contact on the same tap, in x and
+# in y (KLayout's sizing of the contacts); the clean cells reach 0.18 um.
+CONTACT_REACH_UM = 0.5
 
 # GDS layers (layer, datatype) written by Magic for IHP SG13G2.
 ACTIV = (1, 0)
@@ -70,6 +43,7 @@ TOPVIA2 = (133, 0)
 TOPMETAL2 = (134, 0)
 TOPMETAL2_TEXT = (134, 25)
 CAP_STACK = (METAL5, TOPVIA1, TOPMETAL1, TOPVIA2, TOPMETAL2)
+USAGE = "python3 checks/layout_check.py GDS [GDS ...]"
 RING_NET = "B"
 SHEET_NET = "BOT"
 LIST_AT_MOST = 4            # grid positions named in one message
@@ -388,6 +362,37 @@ def check_guard_ring(cell, inside, need, what):
                    f"of tap without Metal1")
     if not no_cont.is_empty():
         out.append(f"guard ring not strapped: {no_cont.count()} tap piece(s) without Cont")
+    return out + check_contact_reach(cell, tap)
+
+
+def reach_of(piece, cuts, start):
+    """Least sizing of the cuts, in dbu and not under start, that covers the
+    tap piece, and a point of the piece that the next smaller one leaves bare."""
+    covered = lambda d: (piece - cuts.sized(d)).is_empty()  # noqa: E731
+    # A cut inside the piece, sized by the piece's larger side, covers it.
+    box = piece.bbox()
+    lo, hi = start - 1, max(box.width(), box.height(), start)
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        lo, hi = (lo, mid) if covered(mid) else (mid, hi)
+    bare = piece - cuts.sized(hi - 1)
+    return hi, bare.bbox().center()
+
+
+def check_contact_reach(cell, tap):
+    """Every tap piece with contacts: its farthest point from them within the limit."""
+    cont = cell.region(CONT)
+    limit = int(round(CONTACT_REACH_UM / cell.dbu))
+    out = []
+    for poly in tap.each():
+        piece = db.Region(poly)
+        cuts = cont & piece
+        if cuts.is_empty() or (piece - cuts.sized(limit)).is_empty():
+            continue
+        reach, at = reach_of(piece, cuts, limit + 1)
+        out.append(f"guard ring contact reach: tap {cell.um(reach):.3f} um from a contact "
+                   f"at x {cell.um(at.x):.3f} y {cell.um(at.y):.3f} um "
+                   f"(limit {CONTACT_REACH_UM:.3f} um)")
     return out
 
 
@@ -641,17 +646,61 @@ def is_group(name):
     return re.fullmatch(r"T[A-Z0-9]", name) is not None
 
 
+def pitch_of(values):
+    """The commonest step between neighbouring distinct values (the smaller on a
+    tie); None for a single value."""
+    steps = [b - a for a, b in zip(sorted(set(values)), sorted(set(values))[1:])]
+    if not steps:
+        return None
+    return min(set(steps), key=lambda d: (-steps.count(d), d))
+
+
+def on_lattice(values, pitch):
+    """Flags: each value on the residue (modulo the pitch) that most values share."""
+    if pitch is None:
+        return [True] * len(values)
+    residues = [v % pitch for v in values]
+    common = min(set(residues), key=lambda r: (-residues.count(r), r))
+    return [r == common for r in residues]
+
+
 def unit_grid(cell):
-    """MIM units by grid position {(row, col): polygon}, row 0 at the top,
-    and the grid's size (rows, cols)."""
+    """MIM units on the array's grid by position {(row, col): polygon}, row 0
+    at the top, the grid's size (rows, cols), its pitch (x, y) in dbu and the
+    units off it.  The pitch is the commonest step between unit centres; a
+    unit off that lattice, or in an outermost column or row that holds units
+    at fewer than half of its positions, is off the grid."""
     mims = cell.region(MIM)
     if mims.is_empty():
         raise Unusable("no MIM units (36/0)")
     units = list(mims.each())
-    xs = sorted({p.bbox().center().x for p in units})
-    ys = sorted({p.bbox().center().y for p in units}, reverse=True)
-    grid = {(ys.index(p.bbox().center().y), xs.index(p.bbox().center().x)): p for p in units}
-    return grid, (len(ys), len(xs))
+    centres = [p.bbox().center() for p in units]
+    px, py = pitch_of([c.x for c in centres]), pitch_of([c.y for c in centres])
+    good = [a and b for a, b in zip(on_lattice([c.x for c in centres], px),
+                                    on_lattice([c.y for c in centres], py))]
+    kept = [i for i in range(len(units)) if good[i]]
+    x0 = min(centres[i].x for i in kept)
+    y1 = max(centres[i].y for i in kept)
+    col = {i: (centres[i].x - x0) // px if px else 0 for i in kept}
+    row = {i: (y1 - centres[i].y) // py if py else 0 for i in kept}
+    while True:
+        cols, rows = {col[i] for i in kept}, {row[i] for i in kept}
+        height, width = max(rows) - min(rows) + 1, max(cols) - min(cols) + 1
+        sparse = None
+        for index, line, span in ((col, min(cols), height), (col, max(cols), height),
+                                  (row, min(rows), width), (row, max(rows), width)):
+            members = [i for i in kept if index[i] == line]
+            if 2 * len(members) < span:
+                sparse = members
+                break
+        if sparse is None:
+            break
+        kept = [i for i in kept if i not in sparse]
+    c0, r0 = min(col[i] for i in kept), min(row[i] for i in kept)
+    grid = {(row[i] - r0, col[i] - c0): units[i] for i in kept}
+    off = [units[i] for i in range(len(units)) if i not in kept]
+    size = (max(r for r, _ in grid) + 1, max(c for _, c in grid) + 1)
+    return grid, size, (px, py), off
 
 
 def unit_kind(l2n, lays, tm1, vmim, unit):
@@ -691,7 +740,7 @@ def check_cap(cell):
         raise Unusable("no T<char> label: active units cannot be told")
     if SHEET_NET not in labels:
         raise Unusable(f"no {SHEET_NET} label: dummies cannot be told")
-    grid, (ny, nx) = unit_grid(cell)
+    grid, (ny, nx), (px, py), strays = unit_grid(cell)
     l2n, lays = stack_nets(cell, CAP_STACK,
                            ((TOPMETAL1_TEXT, TOPMETAL1), (TOPMETAL2_TEXT, TOPMETAL2)))
     tm1, vmim = cell.region(TOPMETAL1), cell.region(VMIM)
@@ -702,6 +751,14 @@ def check_cap(cell):
     ring = [(r, c) for r, c in every if r in (0, ny - 1) or c in (0, nx - 1)]
     inner = [p for p in every if p not in ring]
     out = []
+    if strays:
+        pitch = " x ".join(f"{cell.um(p):.3f}" for p in (px, py) if p)
+        at = [f"x {cell.um(u.bbox().center().x):.3f} y {cell.um(u.bbox().center().y):.3f} um"
+              for u in strays[:LIST_AT_MOST]]
+        if len(strays) > LIST_AT_MOST:
+            at.append(f"{len(strays) - LIST_AT_MOST} more")
+        out.append(f"unit off the grid: {len(strays)} unit(s) not on the array's {pitch} um "
+                   f"grid ({', '.join(at)})")
     absent = [p for p in ring if p not in grid]
     if absent:
         out.append(f"dummy ring missing: {len(absent)} ring position(s) without a unit "
@@ -732,7 +789,7 @@ def check_cell(path):
 
 def main(argv):
     if not argv:
-        print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     status = 0
     for path in argv:

@@ -356,7 +356,11 @@ def test_sweep_cell_passes(built, cell):
     # No ring, no net B: the dummy rule cannot run and the message says so.
     ("ring_removed", ["guard ring missing (no net B: dummies not checked)"]),
     ("ring_opened", ["guard ring open"]),
-    ("ring_bare", ["guard ring not strapped: 0.3600 um2 of tap without Metal1"]),
+    # Magic's erase of Metal1 takes the contacts under it: the 1 um stretch has
+    # none, and its middle lies 0.56 um from the nearest.
+    ("ring_bare", ["guard ring not strapped: 0.3600 um2 of tap without Metal1",
+                   "guard ring contact reach: tap 0.560 um from a contact at x 7.830 y 3.335 um "
+                   "(limit 0.500 um)"]),
     # Magic takes the contact strip's diffusion and Metal1 with the contacts: two
     # bare loops stay; the B label sits on the outer one, the dummies' ties on
     # the inner one.
@@ -373,6 +377,67 @@ def test_sweep_cell_passes(built, cell):
 def test_ring_defect_fails(built, bug, expected):
     rc, out = run_check(bug_gds(built, bug))
     assert rc == 1 and messages(out) == expected, out
+
+
+# ---- contact reach: every tap point within 0.5 um of a contact (x and y) ------
+# Four cuts of the ring's top leg are replaced by one, leaving gaps of g1 and
+# g2 dbu to its neighbours: the reach is the larger gap over 2.
+
+def recontact(g1):
+    """Edit: four middle cuts of the ring's top leg replaced by one, g1 dbu
+    right of the cut before them."""
+    def edit(ly, top):
+        li = ly.find_layer(*CONT)
+        cont = db.Region(top.begin_shapes_rec(li))
+        tap = db.Region(top.begin_shapes_rec(ly.find_layer(*ACTIV))).merged().not_interacting(
+            db.Region(top.begin_shapes_rec(ly.find_layer(*GATPOLY))))
+        y = max(c.bbox().top for c in (cont & tap).each())
+        leg = sorted((c.bbox() for c in cont.each() if c.bbox().top == y), key=lambda b: b.left)
+        k = len(leg) // 2
+        gone, before = leg[k:k + 4], leg[k - 1]
+        kept = cont - db.Region(gone)
+        x = before.right + g1
+        kept.insert(db.Box(x, before.bottom, x + before.width(), before.top))
+        top.shapes(li).clear()
+        top.shapes(li).insert(kept)
+        return leg[k + 4].left - before.right - before.width()
+    return edit
+
+
+REACH = re.compile(r"guard ring contact reach: tap (\S+) um from a contact at x (\S+) y \S+ um "
+                   r"\(limit 0\.500 um\)")
+
+
+def test_recontact_edit_leaves_the_gaps_it_names(built, tmp_path):
+    gaps = []
+    edited(built / f"{SWEEP[0]}.gds", tmp_path / "r.gds", lambda ly, top: gaps.append(recontact(0)(ly, top)))
+    assert gaps == [1380], gaps  # the edits below rely on g1 + g2 = 1380 dbu
+
+
+@pytest.mark.parametrize("g1, reach", [(1000, None), (380, None), (1010, "0.505"), (370, "0.505")])
+def test_contact_reach_limit(built, tmp_path, g1, reach):
+    gds = edited(built / f"{SWEEP[0]}.gds", tmp_path / "reach.gds", recontact(g1))
+    rc, out = run_check(gds)
+    msgs = messages(out)
+    if reach is None:
+        assert (rc, msgs) == (0, []), out
+        return
+    assert rc == 1 and len(msgs) == 1, out
+    match = REACH.fullmatch(msgs[0])
+    assert match and match[1] == reach, out
+
+
+def test_contact_reach_names_the_larger_gap_both_orders(built, tmp_path):
+    # g1 1010 and g2 370 dbu, then the other way round: the same reach, each
+    # at the middle of its larger gap, so the far point moves right by
+    # 370 + 160 dbu (the short gap and the new cut).
+    found = []
+    for g1 in (1010, 370):
+        gds = edited(built / f"{SWEEP[0]}.gds", tmp_path / f"reach{g1}.gds", recontact(g1))
+        match = REACH.fullmatch(messages(run_check(gds)[1])[0])
+        found.append((match[1], float(match[2])))
+    assert found[0][0] == found[1][0] == "0.505", found
+    assert abs(found[1][1] - found[0][1] - 0.530) < 0.0015, found
 
 
 @pytest.mark.parametrize("bug, end", [("left_dummy_removed", "left"),
@@ -739,6 +804,47 @@ def test_cap_plates_on_no_net_fail(built, tmp_path):
         "no active unit: no top plate on a T<char> net alone"]), out
 
 
+def copy_unit(pos, dx, dy, keep=True):
+    """Edit: the MIM and Vmim of the unit at pos moved by (dx, dy) dbu, or a
+    copy of them placed there (keep: the unit stays where it was)."""
+    def edit(ly, top):
+        unit = db.Region(mim_grid(ly, top)[pos])
+        for ld in (MIM, VMIM):
+            li = ly.find_layer(*ld)
+            layer = db.Region(top.begin_shapes_rec(li))
+            piece = layer & unit
+            layer = (layer if keep else layer - piece) + piece.moved(dx, dy)
+            top.shapes(li).clear()
+            top.shapes(li).insert(layer)
+    return edit
+
+
+OFF_GRID_3X3 = "unit off the grid: 1 unit(s) not on the array's 11.800 x 11.800 um grid ({at})"
+
+
+# cap_array_u10_3x3_A: pitch 11.8 um, unit (2, 2) at x 23.6 y -23.6 um.  One
+# dbu off the pitch either way is off the grid and leaves its position empty.
+@pytest.mark.parametrize("dx, at", [(1, "x 23.601 y -23.600 um"), (-1, "x 23.599 y -23.600 um")])
+def test_cap_unit_off_pitch_fails(built, tmp_path, dx, at):
+    gds = edited(built / f"{CAPS[1]}.gds", tmp_path / "moved.gds", copy_unit((2, 2), dx, 0, keep=False))
+    rc, out = run_check(gds)
+    assert (rc, messages(out)) == (1, [OFF_GRID_3X3.format(at=at),
+                                       "unit missing: 1 inner grid position(s) without a unit (row 3 col 3)"]), out
+
+
+# A unit one pitch outside the ring, left or right, or 11 um right of the
+# ring (a step nearer than the pitch): off the grid, and the ring still whole.
+@pytest.mark.parametrize("pos, dx, at", [
+    ((2, 4), 11800, "x 59.000 y -23.600 um"),
+    ((2, 0), -11800, "x -11.800 y -23.600 um"),
+    ((2, 4), 11000, "x 58.200 y -23.600 um"),
+])
+def test_cap_stray_unit_fails(built, tmp_path, pos, dx, at):
+    gds = edited(built / f"{CAPS[1]}.gds", tmp_path / "stray.gds", copy_unit(pos, dx, 0))
+    rc, out = run_check(gds)
+    assert (rc, messages(out)) == (1, [OFF_GRID_3X3.format(at=at)]), out
+
+
 # ---- inputs the check cannot use: exit 2 -----------------------------------
 
 def test_missing_gds_exits_2(tmp_path):
@@ -873,7 +979,11 @@ def test_mirror_dummy_patch_fails_mirrors_only(tmp_path):
      r"dummy unit missing: row 1 \(y \S+ um\) (left|right) \(ends on \S+ / \S+\)", 2),
     ("cap_dummy_ring_removed", CAPS,
      r"dummy ring missing: (\d+) of \d+ ring units not dummies \(row 1 col 1 on T.*\)", 1),
-], ids=["res_dummy_removed", "cap_dummy_ring_removed"])
+    ("ring_leg_uncontacted", SWEEP + MIRRORS + DACS + RES,
+     r"guard ring contact reach: tap \d+\.\d+ um from a contact at x \S+ y \S+ um \(limit 0\.500 um\)", 1),
+    ("cap_unit_off_grid", CAPS,
+     r"unit off the grid: 1 unit\(s\) not on the array's (\S+) x \1 um grid \(x \S+ y \S+ um\)", 1),
+], ids=["res_dummy_removed", "cap_dummy_ring_removed", "ring_leg_uncontacted", "cap_unit_off_grid"])
 def test_array_fault_patch_fails_its_kind_only(tmp_path, patch, kind, pattern, count):
     gds = patched_build(tmp_path, patch)
     rc, out = run_check(*(gds / f"{cell}.gds" for cell in ALL))
@@ -885,3 +995,17 @@ def test_array_fault_patch_fails_its_kind_only(tmp_path, patch, kind, pattern, c
             assert all(re.fullmatch(pattern, m) for m in got[cell]), out
         else:
             assert got[cell] == [], out
+
+
+# The two probes of the issue's cells, with their figures: the ring's left leg
+# of diffpair_cc_n_w2_l0p5_nf4 (7.15 um tall) and the bank's stray unit.
+@pytest.mark.parametrize("patch, cell, expected", [
+    ("ring_leg_uncontacted", SWEEP[0],
+     "guard ring contact reach: tap 3.315 um from a contact at x -1.370 y -0.060 um (limit 0.500 um)"),
+    ("cap_unit_off_grid", CAPS[2],
+     "unit off the grid: 1 unit(s) not on the array's 6.800 x 6.800 um grid (x 71.000 y -40.800 um)"),
+])
+def test_probe_patch_figures(tmp_path, patch, cell, expected):
+    gds = patched_build(tmp_path, patch, [cell])
+    rc, out = run_check(gds / f"{cell}.gds")
+    assert (rc, messages(out)) == (1, [expected]), out

@@ -36,7 +36,7 @@ Tools the project needs, on PATH:
 | magic/blocks | leaf blocks: the OTA, the comparator and the flash |
 | magic/cells | logic cells, dac_drive and adcsf_clk |
 | benches | ngspice decks |
-| checks | layout checks (KLayout Python) |
+| checks | layout checks (KLayout Python; docs/layout-check.md) |
 | signoff | configurations, the locked limits copy, pending |
 | tests | unit tests, fault patches |
 | doc | design_review.rst, the table of the plan's reviews |

@@ -13,7 +13,7 @@
 - Dummies: one dummy finger at each end of every row; its strips rise to a Metal1 bar over its gate contact, and the bar runs to the guard ring (B): narrow lines, so no M1.f spacing arises beside wide fingers. LVS drops them as shorted devices; the schematic leaves them out.
 - Wiring: per row, Metal2 buses G1 G2 above the gates and D1 D2 S below the diffusions; a Metal3 strap per net at the right joins the rows and carries the port label.
 - Guard ring: closed ptap (nmos) or ntap in n-well (pmos) ring, 0.36 um, contacts all round, Metal1 over its whole length, port B.
-- Layout check (checks/layout_check.py, KLayout): ring closed and strapped, a dummy at each row end, equal G1/G2 gate area with centroids within 0.01 um (whole cell, and x in each row).
+- Layout check (checks/layout_check.py, KLayout; docs/layout-check.md): ring closed, strapped and contacted within 0.5 um of every tap point, a dummy at each row end, equal G1/G2 gate area with centroids within 0.01 um (whole cell, and x in each row).
 
 ## Sweep
 | cell | type | w um | l um | nf a side | rows | order | W/L a side | area um2 | wiring fF |
