@@ -1,11 +1,13 @@
 Design review table
 ===================
 
-This table carries every finding of the three reviews of the plan (the
-project's design review document: the first review, DR1 to DR11; the second,
-R2.1 to R2.9; the third, R3.1 to R3.5).  Each row gives the fix now in the
-plan, the test or run that answers the finding, and its state.  A row that is
-still open also stands in ``signoff/pending``.
+This table carries the findings of the reviews of the plan (the project's
+design review document: the first review, DR1 to DR11; the second, R2.1 to
+R2.9; the third, R3.1 to R3.5; the fifth, R5.1 to R5.5).  Each row gives the
+fix now in the plan, the test or run that answers the finding, and its state.
+A row that is still open also stands in ``signoff/pending``.  The fourth
+review's rows (R4.1 to R4.7) come with the OTAs on the split common mode and
+stand in ``signoff/pending`` (fanloop:doc:review_r4) until then.
 
 Severity is this project's reading of each finding against the specification:
 *high* when a binding row of the specification fails without the fix,
@@ -50,10 +52,13 @@ First review
    * - DR4
      - medium
      - The modulator transient does not fit a sign-off run or CI.
-     - CI form (64 + 512 clocks), full form at releases; modulator faults
-       caught by cheap benches.
-     - docs/ci-budget.md with measured figures; Release 3 reltol study.
-     - open (fanloop:doc:ci_budget)
+     - CI form and full form of tran, modulator faults caught by cheap
+       benches; the forms as the fifth review left them (R5.1 to R5.3) are a
+       96-clock CI form with an SNDR estimate and a coherent FFT of N = 1024
+       at releases.
+     - docs/ci-budget.md with measured figures; the numerical-floor study
+       (R5.4).
+     - open (fanloop:doc:ci_budget, fanloop:study:numerical_floor)
    * - DR5
      - high
      - Integrator 1's input has no DC common-mode path.
@@ -263,3 +268,74 @@ Third review
      - 6-bit words, LSB at most 1 % of the smallest capacitance reached.
      - Trim bank rows at every corner, steps and LSB at the code's low end.
      - open (fanloop:review:R3.5_trim_6bit)
+
+Fifth review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 25 25 25 12
+
+   * - id
+     - severity
+     - finding
+     - fix in the plan
+     - answered by
+     - state
+   * - R5.1
+     - medium
+     - The CI estimate of SNDR had no distortion in it: -52 dBc of in-band
+       distortion from the assembled block reads 51.8 dB in the coherent FFT
+       and 64.4 dB in the estimate.
+     - The estimate adds the distortion lines that their rows measure (OTA1
+       HD3, DAC1 mismatch at its 90th percentile); distortion of the
+       assembled block only shows in the full form, which alone signs off
+       the sndr row.
+     - Release run (full form at every corner); the CI and full form
+       agreement test.
+     - open (fanloop:bench:tran_ci, fanloop:bench:tran_full,
+       fanloop:test:tran_agreement)
+   * - R5.2
+     - medium
+     - The CI and release budgets did not add up: adcsf about 40 minutes
+       against its 30, a fault on one core running its corners in series,
+       and a release run of about 650 minutes against a 300-minute session.
+     - Each modulator fault aims at a project row held at one corner;
+       comp_pair_missized by the threshold row only; overload and duty on
+       benches that form=full does not switch; adcsf's 30 minutes a target
+       measured as each Release 3 bench lands; the release run sized to fit
+       a session.
+     - docs/ci-budget.md per configuration; the release run record.
+     - open (fanloop:bench:modulator_fault_rows, fanloop:doc:adcsf_ci_time,
+       fanloop:doc:release_run); comp_pair_missized is caught by the
+       flash's threshold row in ``signoff/comparator.toml``
+   * - R5.3
+     - medium
+     - Short records cannot resolve the tolerances compared on them: a
+       1024-sample SNDR spreads 1.08 dB over 300 records, so the duty row's
+       0.5 dB, the overload row's 1 dB and a 2 dB agreement test fail on a
+       good design.
+     - Duty compares the CI form's estimates; overload is judged by recovery
+       (OVL, swing) at every corner; the agreement tolerance is 3.3 dB.
+     - The duty and overload rows; the agreement test.
+     - open (fanloop:bench:duty, fanloop:bench:overload,
+       fanloop:test:tran_agreement)
+   * - R5.4
+     - medium
+     - The netlist reduction is not exact under mismatch (an m = 12 instance
+       of the DAC1 source gives 0.116 % of current sigma against 0.054 % for
+       its 12 fingers), and the numerical floor was to be measured on a
+       behavioural model.
+     - Seeded runs use the unreduced netlist and the reduction's test holds a
+       100-seed case; the floor is measured on the reduced extracted block
+       driven open loop by a recorded code sequence at reltol 1e-3 and 1e-4.
+     - The reduction's test; the floor study.
+     - open (fanloop:bench:netlist_reduction,
+       fanloop:study:numerical_floor)
+   * - R5.5
+     - high
+     - The benches' trim routine resolved 5 bits of the 6-bit words, so the
+       STF-to-fs/2 sum rose to 2.08 dB against the binding 2 dB.
+     - 6 steps a word, the cal procedure's successive approximation.
+     - Trim row (within 1 LSB at every corner and 30 seeds).
+     - open (fanloop:bench:trim)
