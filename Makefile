@@ -3,6 +3,7 @@
 PY      ?= python3
 MAGIC   ?= magic
 SIGNOFF ?= signoff
+TIME    := /usr/bin/time -f "time %C: %e s wall, %U s user, %S s sys"
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := signoff/primitives.toml signoff/ota.toml signoff/comparator.toml signoff/logic.toml signoff/adcsf.toml
 
@@ -21,14 +22,15 @@ check-layout: gen
 	$(PY) checks/layout_check.py build/gds/*.gds
 
 unit: gen
-	$(PY) -m pytest -q tests
+	$(TIME) $(PY) -m pytest -q tests
 
 # Each configuration's last line is its verdict; only SIGNOFF PASS is signed off.
+# Its wall and core time go to a file of their own, so the verdict stays last.
 signoff: gen
 	@status=0; for c in $(CONFIGS); do \
 	  n=$$(basename $$c .toml); \
-	  $(SIGNOFF) run $$c > build/$$n.verdict 2>&1 || status=1; \
-	  cat build/$$n.verdict; \
+	  $(TIME) -o build/$$n.time $(SIGNOFF) run $$c > build/$$n.verdict 2>&1 || status=1; \
+	  cat build/$$n.verdict build/$$n.time; \
 	done; exit $$status
 
 test: unit check-layout signoff
