@@ -21,6 +21,20 @@ proc kitvalues::number {text} {
     return [evaluate $text $tree]
 }
 
+# A file of the kit, by its path under PDK_ROOT.
+proc kitvalues::kit_path {relative} {
+    return [file join $::env(PDK_ROOT) $relative]
+}
+
+proc kitvalues::read_file {path} {
+    set handle [open $path]
+    try {
+        return [read $handle]
+    } finally {
+        close $handle
+    }
+}
+
 # A plain decimal number as a double, such as 1.5, -2e-9 or 5.
 proc kitvalues::decimal {text} {
     set text [string trim $text]
@@ -62,28 +76,26 @@ proc kitvalues::tokens {text} {
     return $tokens
 }
 
-# Products joined by + and -, left to right, as a tree.
-proc kitvalues::sum {text tokens position} {
+# Terms of the next level joined by the operators, left to right, as a tree.
+proc kitvalues::chain {text tokens position operators next} {
     upvar 1 $position at
-    set tree [product $text $tokens at]
-    while {[lindex $tokens $at] in {+ -}} {
+    set tree [$next $text $tokens at]
+    while {[lindex $tokens $at] in $operators} {
         set operator [lindex $tokens $at]
         incr at
-        set tree [list $operator $tree [product $text $tokens at]]
+        set tree [list $operator $tree [$next $text $tokens at]]
     }
     return $tree
 }
 
-# Factors joined by * and /, left to right, as a tree.
+proc kitvalues::sum {text tokens position} {
+    upvar 1 $position at
+    return [chain $text $tokens at {+ -} product]
+}
+
 proc kitvalues::product {text tokens position} {
     upvar 1 $position at
-    set tree [factor $text $tokens at]
-    while {[lindex $tokens $at] in {* /}} {
-        set operator [lindex $tokens $at]
-        incr at
-        set tree [list $operator $tree [factor $text $tokens at]]
-    }
-    return $tree
+    return [chain $text $tokens at {* /} factor]
 }
 
 # A number, a sum in parentheses, or either after unary minus.

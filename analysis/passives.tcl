@@ -10,14 +10,9 @@ namespace eval passives {
 proc passives::kit_file {name root} {
     variable models
     if {$root eq ""} {
-        set root [file join $::env(PDK_ROOT) $models]
+        set root [kitvalues::kit_path $models]
     }
-    set handle [open [file join $root $name]]
-    try {
-        return [read $handle]
-    } finally {
-        close $handle
-    }
+    return [kitvalues::read_file [file join $root $name]]
 }
 
 # The text between the first match of start and the next match of end.
@@ -42,15 +37,19 @@ proc passives::param {block name what} {
     return [kitvalues::number $value]
 }
 
+# {typ V bcs V wcs V}: one parameter of the .LIB sections KIND_typ, KIND_bcs, KIND_wcs.
+proc passives::by_corner {text kind name} {
+    set values {}
+    foreach corner {typ bcs wcs} {
+        set section [block $text [format {^\.LIB %s_%s\s*$} $kind $corner] {^\.ENDL} "section ${kind}_$corner"]
+        dict set values $corner [param $section $name ${kind}_$corner]
+    }
+    return $values
+}
+
 # rsh by resistor corner (cornerRES.lib), the rppd subcircuit's and the r3_cmc model's numbers.
 proc passives::rppd_card {{root ""}} {
-    set corners [kit_file cornerRES.lib $root]
-    set rsh {}
-    foreach corner {typ bcs wcs} {
-        set section [block $corners [format {^\.LIB res_%s\s*$} $corner] {^\.ENDL} "section res_$corner"]
-        dict set rsh $corner [param $section rsh_rppd res_$corner]
-    }
-    set card [dict create rsh $rsh]
+    set card [dict create rsh [by_corner [kit_file cornerRES.lib $root] res rsh_rppd]]
 
     set sub [block [kit_file resistors_mod.lib $root] {^\.subckt rppd\y} {^\.ends rppd} "subcircuit rppd"]
     dict set card rzspec [param $sub rzspec rppd]
@@ -106,13 +105,7 @@ proc passives::rppd_sigma_pct {card w_um l_um} {
 
 # Area coefficient by capacitor corner (cornerCAP.lib), cmim_core's side wall and temperature coefficients.
 proc passives::cmim_card {{root ""}} {
-    set corners [kit_file cornerCAP.lib $root]
-    set carea {}
-    foreach corner {typ bcs wcs} {
-        set section [block $corners [format {^\.LIB cap_%s\s*$} $corner] {^\.ENDL} "section cap_$corner"]
-        dict set carea $corner [param $section cap_carea cap_$corner]
-    }
-    set card [dict create carea $carea]
+    set card [dict create carea [by_corner [kit_file cornerCAP.lib $root] cap cap_carea]]
 
     set model [block [kit_file capacitors_mod.lib $root] {^\.model cmim_core C \(} {\)} "model cmim_core"]
     foreach {name key} {CJSW cjsw TC1 tc1 TC2 tc2 TNOM tnom} {

@@ -14,14 +14,9 @@ proc pelgrom::kit_coefficients {{path ""}} {
     variable lib
     variable names
     if {$path eq ""} {
-        set path [file join $::env(PDK_ROOT) $lib]
+        set path [kitvalues::kit_path $lib]
     }
-    set handle [open $path]
-    try {
-        set text [read $handle]
-    } finally {
-        close $handle
-    }
+    set text [kitvalues::read_file $path]
 
     set found {}
     foreach mos {nmos pmos} {

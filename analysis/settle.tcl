@@ -22,14 +22,9 @@ proc settle::kit_pmos {{path ""}} {
     variable model
     variable keys
     if {$path eq ""} {
-        set path [file join $::env(PDK_ROOT) $model]
+        set path [kitvalues::kit_path $model]
     }
-    set handle [open $path]
-    try {
-        set text [read $handle]
-    } finally {
-        close $handle
-    }
+    set text [kitvalues::read_file $path]
 
     # The model runs from its .model line to the next one or the end.
     if {![regexp -lineanchor -indices {^\.model\s+sg13g2_lv_pmos_psp\s} $text found]} {
