@@ -786,6 +786,18 @@ def test_cap_unit_absent_fails(built, tmp_path, pos, expected):
     assert (rc, messages(out)) == (1, [expected]), out
 
 
+# Listed miss (signoff/pending, fanloop:test:cap_ring_column_thinned): a ring
+# column that keeps fewer than half of its units reads like strays one pitch
+# out, so the check names its last units as off the grid and the next column
+# as a ring of active units.  It still fails the cell.
+@pytest.mark.xfail(strict=True, reason="a thinned ring column reads as units off the grid")
+def test_cap_ring_column_thinned_fails_as_missing(built, tmp_path):
+    gds = edited(built / f"{CAPS[1]}.gds", tmp_path / "thin.gds", remove_units((0, 4), (1, 4), (2, 4)))
+    rc, out = run_check(gds)
+    assert (rc, messages(out)) == (1, ["dummy ring missing: 3 ring position(s) without a unit "
+                                       "(row 1 col 5, row 2 col 5, row 3 col 5)"]), out
+
+
 def test_cap_ring_off_sheet_fails(built, tmp_path):
     """No TopVia1: the ring's TopMetal1 (label BOT) leaves the Metal5 sheet."""
     gds = edited(built / f"{CAPS[0]}.gds", tmp_path / "nov1.gds", clear_layer((125, 0)))

@@ -36,6 +36,7 @@ Tools the project needs, on PATH:
 | magic/blocks | leaf blocks: the OTA, the comparator and the flash |
 | magic/cells | logic cells, dac_drive and adcsf_clk |
 | benches | ngspice decks |
+| analysis | hand calculations in Tcl (passive units, Pelgrom, DAC settling) |
 | checks | layout checks (KLayout Python; docs/layout-check.md) |
 | signoff | configurations, the locked limits copy, pending |
 | tests | unit tests, fault patches |

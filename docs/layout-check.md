@@ -20,7 +20,7 @@ The top cell's name picks the rules.
 - Dummies: every row of fingers or resistor units begins and ends with a dummy on net B and holds no other. An end dummy sits at the row's finger pitch within 0.05 um and has the row's gate size within 0.005 um.
 - Common centroid: every inner finger of a sided row belongs to one side, and the side centroids agree within 0.01 um in x in every row and in x and y over the cell.
 - EXTBlock covers every rppd body.
-- Unit grid: the grid's pitch is the commonest step between MIM unit centres. A unit off that lattice, or in an outermost column or row that holds units at fewer than half of its positions, is reported as off the grid and left out of the grid. The grid's outer ring holds only dummies (top plate on the Metal5 sheet's net BOT), and inside it there is no hole, no plate on no net, no plate shorted to BOT, and at least one unit on a T net.
+- Unit grid: the grid's pitch is the commonest step between MIM unit centres. A unit off that lattice, or in an outermost column or row that holds units at fewer than half of its positions, is reported as off the grid and left out of the grid. A ring column or row that has lost more than half of its units therefore reads as units off the grid, beside a ring of active units, which still fails the cell but names the fault wrongly (a listed miss). The grid's outer ring holds only dummies (top plate on the Metal5 sheet's net BOT), and inside it there is no hole, no plate on no net, no plate shorted to BOT, and at least one unit on a T net.
 
 ## Faults
 Each of these patches of tests/faults removes one property from a copy of the generators, and the primitives configuration runs them as faults.
