@@ -210,8 +210,8 @@ def built(tmp_path_factory):
     """The sweep (magic/gen.tcl) and every defect cell, all built by Magic."""
     tmp = tmp_path_factory.mktemp("fl")
     build = tmp / "build"
-    env = dict(os.environ, FL_BUILD=str(build))
-    env.pop("FL_CELLS", None)
+    # The primitives alone: the blocks take Magic about 30 s more and are not checked here.
+    env = dict(os.environ, FL_BUILD=str(build), FL_CELLS=" ".join(ALL))
     jobs = [(magic_cmd(REPO / "magic" / "gen.tcl"), env)]
     for bug, (what, kind, params, tcl) in BUGS.items():
         script = tmp / f"bug_{bug}.tcl"
@@ -942,10 +942,7 @@ def patched_build(tmp_path, patch, cells=None):
     r = subprocess.run(["patch", "-p1", "-i", str(FAULTS / f"{patch}.patch")],
                        cwd=tmp_path, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
-    env = dict(os.environ, FL_BUILD=str(tmp_path / "build"))
-    env.pop("FL_CELLS", None)
-    if cells:
-        env["FL_CELLS"] = " ".join(cells)
+    env = dict(os.environ, FL_BUILD=str(tmp_path / "build"), FL_CELLS=" ".join(cells or ALL))
     run_all([(magic_cmd(tmp_path / "magic" / "gen.tcl"), env)], tmp_path)
     gds = tmp_path / "build" / "gds"
     if any(gds.glob("res_array_*.gds")):
