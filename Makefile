@@ -22,7 +22,7 @@ check-layout: gen
 	$(PY) checks/layout_check.py build/gds/*.gds
 
 unit: gen
-	$(TIME) $(PY) -m pytest -q tests
+	$(TIME) $(PY) -m pytest -q --durations=10 tests
 
 # Each configuration's last line is its verdict; only SIGNOFF PASS is signed off.
 # Its wall and core time go to a file of their own, so the verdict stays last.
