@@ -7,7 +7,7 @@ TIME    := /usr/bin/time -f "time %C: %e s wall, %U s user, %S s sys"
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := signoff/primitives.toml signoff/ota.toml signoff/comparator.toml signoff/logic.toml signoff/adcsf.toml
 
-.PHONY: all gen check-layout unit signoff test clean
+.PHONY: all gen prim check-layout check-prim unit signoff test clean
 
 all: gen signoff
 
@@ -18,7 +18,15 @@ gen:
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) magic/gen.tcl </dev/null
 	$(PY) magic/lib/extblock.py build/gds/res_array_*.gds build/blocks/*.gds
 
+# The primitives alone, for the layout check's faults.
+prim:
+	FL_BLOCKS=0 $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) magic/gen.tcl </dev/null
+	$(PY) magic/lib/extblock.py build/gds/res_array_*.gds
+
 check-layout: gen
+	$(PY) checks/layout_check.py build/gds/*.gds
+
+check-prim: prim
 	$(PY) checks/layout_check.py build/gds/*.gds
 
 unit: gen
