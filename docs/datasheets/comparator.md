@@ -49,7 +49,7 @@ Lengths and widths in um, fingers a device.
 
 ## Hand calculations
 
-The operating point below is the schematic's at tt, from an .op run by hand in ngspice on 2026-12-21 on the deck of benches/comparator.sp with the input at each threshold and the sizes of commit 19bcc87 (the control block printed the devices' ids, gm and gds).
+The operating point below is the schematic's at tt, from an .op run with ngspice -b outside the benches on 2026-12-21, on the deck of benches/comparator.sp with the input at each threshold and the sizes of commit 19bcc87 (the control block printed the devices' ids, gm and gds).
 
 | threshold | tail | current a device | gm a device | gds a device | load |
 |---|---|---|---|---|---|
@@ -70,7 +70,7 @@ The threshold error of the layout itself adds to every seed alike, so it moves t
 
 Decision time.
 The latch regenerates with a time constant tau = C / gm of its cross-coupled inverters, and the time from the clock edge to a full-swing output grows by tau ln(2 mV / 0.1 mV) = 3 tau between the two decision rows.
-At the balance point of the schematic at tt (an .op run by hand the same way with CK held high and no input, OA = OB = 0.58 V) XXA has 0.57 mS and XPA 0.40 mS, and the gates and drains on OA add to about 8 fF, so tau is about 8 ps and 3 tau 25 ps.
+At the balance point of the schematic at tt (an .op run the same way with CK held high and no input, OA = OB = 0.58 V) XXA has 0.57 mS and XPA 0.40 mS, and the gates and drains on OA add to about 8 fF, so tau is about 8 ps and 3 tau 25 ps.
 The extraction adds about 45 fF of wiring to OA, which makes tau about 55 ps and 3 tau about 0.17 ns; the initial imbalance that the latch starts from is the preamp's output (3 mV per mV of input) integrated on DA and DB before the cross-coupled pairs turn on.
 
 Supply current.
