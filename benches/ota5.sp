@@ -2,7 +2,8 @@ ota5 in integrator 5: loop gain, common-mode loop, CMFB step, bias and swing
 * Loads of the first estimate of the loop values, a side: 10 kOhm from the
 * previous stage (a source at VCM), C5 = 0.67 pF in series with Rpi =
 * 5.86 kOhm from each output to the opposite summing node, and the flash
-* input (7 x 20 fF, until the comparator is extracted).  Probes, servo and
+* input, 340 fF a side (the flash_cin row's limit in signoff/comparator.toml,
+* over its largest extracted figure, 331 fF at ss_hot).  Probes, servo and
 * figures as in benches/ota1.sp; the servo's set point vset also holds the
 * outputs at +-0.37 V a side for the swing margins.
 *   swing_pos_mv swing_neg_mv  least saturation margin with OUTP - OUTN held
@@ -25,8 +26,8 @@ Rpip ip inn 5.86k
 Rpin in inp 5.86k
 
 * flash input
-Cqp fp 0 140f
-Cqn fn 0 140f
+Cqp fp 0 340f
+Cqn fn 0 340f
 
 * probes
 Vpp outp fp dc 0 ac 0

@@ -9,13 +9,22 @@ def tcl(body):
     return run_tcl(SOURCES, body)
 
 
-def test_plan_draws_every_transistor_finger():
+def test_plan_and_latch_draw_every_transistor_finger():
+    # The preamp's block, side A's two strips and their mirror image.
     rc, out, err = tcl("""
 set p [fl::comparator_check {}]
 set n [dict create]
 dict for {blk plan} [fl::comparator_plan $p] {
     foreach row [lrange $plan 1 end] {
         foreach d [fl::row_order {*}$row] { dict incr n $d }
+    }
+}
+set mirror [fl::comparator_mirror]
+foreach strip [fl::comparator_halves $p] {
+    foreach dev $strip {
+        lassign $dev name model nets params
+        dict incr n $name [lindex $params 2]
+        dict incr n [dict get $mirror $name] [lindex $params 2]
     }
 }
 foreach dev [fl::comparator_devices $p] {
@@ -31,25 +40,27 @@ foreach dev [fl::comparator_devices $p] {
     assert [r for r in rows if r[1] != r[2]] == []
 
 
-def test_side_b_mirrors_side_a():
-    # Each device of latch half B sits where its counterpart sits in half A.
+def test_side_b_is_side_a_mirrored():
+    # Each device of side A's strips has a counterpart whose nets are its
+    # own with the mirror's net map; only the clock device is shared.
     rc, out, err = tcl("""
-set plan [fl::comparator_plan [fl::comparator_check {}]]
-foreach blk {latchpA latchA} {
-    set b [string range $blk 0 end-1]B
-    foreach ra [lrange [dict get $plan $blk] 1 end] rb [lrange [dict get $plan $b] 1 end] {
-        puts "[fl::row_order {*}$ra] | [fl::row_order {*}$rb]"
+set p [fl::comparator_check {}]
+set mirror [fl::comparator_mirror]
+set all [fl::device_dict [fl::comparator_devices $p]]
+foreach strip [fl::comparator_halves $p] {
+    foreach dev $strip {
+        lassign $dev name model nets params
+        set b [dict get $mirror $name]
+        set want [lmap net $nets {expr {[dict exists $mirror $net] ? [dict get $mirror $net] : $net}}]
+        puts "$name $b [expr {[lindex [dict get $all $b] 1] eq $want}]"
     }
 }
 """)
     assert rc == 0, err
-    pairs = dict(zip("XPA XSA XSC XUPA XQ1 XQ2 XNA XXA XUNA XQ3 XQ4 XCK".split(),
-                     "XPB XSB XSD XUPB XQ5 XQ6 XNB XXB XUNB XQ7 XQ8 XCK".split()))
-    lines = out.splitlines()
-    assert len(lines) == 4
-    for line in lines:
-        a, b = line.split(" | ")
-        assert [pairs[d] for d in a.split()] == b.split()
+    rows = [line.split() for line in out.splitlines()]
+    assert len(rows) == 12
+    assert [r for r in rows if r[2] != "1"] == []
+    assert [r[0] for r in rows if r[0] == r[1]] == ["XCK"]
 
 
 def test_mirror_pairs_are_counterparts():
@@ -97,6 +108,9 @@ def test_ladder_runs_vrefp_to_vrefn_in_14_units():
     ("input {0.2 0.5 4}", "input width 0.2 um is under 0.3 um"),
     ("clock {2 0.15 2}", "latch_input and clock share a row"),
     ("reset {2 0.13 1}", "cross_p and reset share a row"),
+    ("nor_p {1 0.13 4}", "inv_p and nor_p share a row"),
+    ("nor_n {2 0.13 1}", "inv_n and nor_n share a row"),
+    ("clock {2 0.13 3}", "clock fingers must be even"),
     ("load {1 26}", "load is {w_um l_um units}"),
 ])
 def test_check_rejects(change, message):

@@ -51,10 +51,10 @@ def test_adcsf_clk_wiring():
     rows = {d[0]: d[2] for d in devices("adcsf_clk")}
     # the divider takes its own QB and RST
     assert rows["XDIV_PM1"][1] == "QBD" and rows["XDIV_NR2"][1] == "RST"
-    # four copies, held open by HI, pass CQ to CKQ
+    # two copies, held open by HI, pass CQ to CKQ
     copies = sorted({name.split("_")[0] for name in rows if name.startswith("XCP")})
-    assert copies == ["XCP1", "XCP2", "XCP3", "XCP4"]
-    for k in range(1, 5):
+    assert copies == ["XCP1", "XCP2"]
+    for k in range(1, 3):
         assert rows[f"XCP{k}_PD"][1] == "CQ" and rows[f"XCP{k}_PC"][1] == "HI"
         assert rows[f"XCP{k}_PN"][0] == "CKQ"
     assert rows["XPTIE"][:3] == ["HI", "TL", "VDD"]

@@ -9,10 +9,10 @@
 
 proc fl::comparator_defaults {} {
     return [dict create name comparator \
-        input {2 0.5 4} tail {2 1 10} load {1 26 5} \
+        input {2 0.5 4} tail {2 1 10} load {1 26 4} \
         latch_input {2 0.13 3} clock {2 0.13 2} cross_n {2 0.13 2} \
-        cross_p {1 0.13 3} reset {1 0.13 1} inv_n {1 0.13 2} inv_p {1 0.13 4} \
-        nor_n {1 0.13 2} nor_p {1 0.13 4}]
+        cross_p {1 0.13 3} reset {1 0.13 1} inv_n {1 0.13 1} inv_p {2 0.13 2} \
+        nor_n {1 0.13 2} nor_p {2 0.13 2}]
 }
 
 namespace eval fl {
@@ -32,11 +32,12 @@ proc fl::comparator_check {p} {
     }
     if {[llength [dict get $p load]] != 3} { error "comparator: load is {w_um l_um units}" }
     # Devices that share a finger row share its size.
-    foreach {a b} {latch_input clock latch_input cross_n cross_p reset cross_p inv_p cross_p nor_p inv_n nor_n} {
+    foreach {a b} {latch_input clock latch_input cross_n cross_p reset inv_p nor_p inv_n nor_n} {
         if {[lrange [dict get $p $a] 0 1] ne [lrange [dict get $p $b] 0 1]} {
             error "comparator: $a and $b share a row and must have one finger size"
         }
     }
+    if {[lindex [dict get $p clock] 2] % 2} { error "comparator: clock fingers must be even, half on each latch side" }
     return $p
 }
 
@@ -98,57 +99,206 @@ proc fl::comparator_spice {p build} {
         [fl::comparator_ports] [fl::comparator_devices $p]]
 }
 
-# Row plans, one list a block (see fl::ota_plan).  The preamp's quad
-# stands in two common-centroid rows, each of the two devices that must
-# match at the outer thresholds: XIA with XRB (gates near the upper
-# reference) and XRA with XIB.  The latch is drawn as two blocks, side A
-# and its mirror image side B, one either side of the channel: the
-# StrongARM decides on the difference of the loads of OA and OB (and DA
-# and DB), so their wiring must match as well as their devices.
+# The preamp's block: its quad in two common-centroid rows, each of the
+# two devices that must match at the outer thresholds (XIA with XRB, gates
+# near the upper reference, and XRA with XIB), and the tail.
 proc fl::comparator_plan {p} {
     dict with p {}
     set k [lindex $input 2]
     lassign [fl::halves [lindex $tail 2]] t0 t1
-    lassign [fl::halves [lindex $clock 2]] c0 c1
-    set plan [dict create \
-        pre     [list nmos [list [list XIA XRB $k] {}] [list [list XRA XIB $k] {}] \
-                           [list {} [list [list XT $t0]]] [list {} [list [list XT $t1]]]] \
-        latchpA [list pmos [list {} [list [list XPA [lindex $cross_p 2]] [list XSA [lindex $reset 2]] [list XSC [lindex $reset 2]]]] \
-                           [list {} [list [list XUPA [lindex $inv_p 2]] [list XQ1 [lindex $nor_p 2]] \
-                                          [list XQ2 [lindex $nor_p 2]]]]] \
-        latchA  [list nmos [list {} [list [list XNA [lindex $latch_input 2]] [list XCK $c0] \
-                                          [list XXA [lindex $cross_n 2]]]] \
-                           [list {} [list [list XUNA [lindex $inv_n 2]] [list XQ3 [lindex $nor_n 2]] \
-                                          [list XQ4 [lindex $nor_n 2]]]]]]
-    # Side B: the same rows with each device's counterpart.
-    set mirror {XPA XPB XSA XSB XSC XSD XUPA XUPB XQ1 XQ5 XQ2 XQ6 XNA XNB XXA XXB
-                XUNA XUNB XQ3 XQ7 XQ4 XQ8}
-    foreach blk {latchpA latchA} {
-        set rows [lmap row [lrange [dict get $plan $blk] 1 end] {
-            lassign $row pair extras
-            set extras [lmap e $extras {
-                lassign $e dev n
-                if {$dev eq "XCK"} { set n $c1 }
-                list [string map $mirror $dev] $n
-            }]
-            list $pair $extras
+    return [dict create \
+        pre [list nmos [list [list XIA XRB $k] {}] [list [list XRA XIB $k] {}] \
+                       [list {} [list [list XT $t0]]] [list {} [list [list XT $t1]]]]]
+}
+
+# Side A's half of the latch as two strips, each in finger order from its
+# outer end towards the axis: the StrongARM's half (s1) and the buffer with
+# its NOR (s2).  Side B is their mirror image; the clock's fingers are
+# shared out between the halves.
+proc fl::comparator_halves {p} {
+    set d [fl::device_dict [fl::comparator_devices $p]]
+    set out {}
+    foreach names {{XXA XNA XCK XPA XSA XSC} {XUNA XQ3 XQ4 XUPA XQ1 XQ2}} {
+        lappend out [lmap n $names {
+            lassign [dict get $d $n] model nets params
+            if {$n eq "XCK"} { lset params 2 [expr {[lindex $params 2] / 2}] }
+            list $n $model $nets $params
         }]
-        dict set plan [string range $blk 0 end-1]B [list [lindex [dict get $plan $blk] 0] {*}$rows]
     }
-    return $plan
+    return $out
 }
 
-# The channel's tracks from left to right: side A's nets, the shared ones
-# (each half's own clock and tail tracks outermost, then a supply, then the
-# ports), and side B's nets in mirror order, so that the stubs of the two
-# latch halves are mirror images.
+# Side B's counterpart of each device and net of side A.
+proc fl::comparator_mirror {} {
+    return {XPA XPB XSA XSB XSC XSD XUPA XUPB XQ1 XQ5 XQ2 XQ6 XNA XNB XXA XXB
+            XUNA XUNB XQ3 XQ7 XQ4 XQ8 XCK XCK
+            PA PB OA OB OB OA DA DB SA SB Q QB QB Q M1 M2}
+}
+
+# Tracks of the strips from the nmos row up.  The clock keeps to the
+# bottom track beside T, away from OA and OB, and an empty track stands
+# between OB and OA, whose coupling the regeneration sees twice.
+proc fl::comparator_strip_opts {} {
+    return [list \
+        [dict create tracks {CK T PA DA OB - OA} exits {CK right T right OB right OA {left right} PA left}] \
+        [dict create tracks {SA M1 Q QB OA} exits {OA right Q right QB right}]]
+}
+
+# The latch: side A's strips left of the axis (x = 0), side B's mirrored
+# right of it, all on one VSS rail at y = 0 and one VDD rail on top.
+# Between s1 and s1' the halves' clock and tail tracks join straight
+# across, and OA and OB cross over each other; between s2 and s1 OA goes
+# to the buffer, PA leaves upwards, and Q and QB leave downwards and cross
+# over the latch in Metal4 to the other side's NOR.  CK, Q and QB are
+# ports at the bottom edge; VDD leaves the top rail at xvdd.  Returns
+# {box terms ports drawn}.
+proc fl::comparator_latch {name p build xvdd} {
+    lassign [fl::comparator_halves $p] d1 d2
+    lassign [fl::comparator_strip_opts] o1 o2
+    set h 0.0
+    foreach d [list $d1 $d2] o [list $o1 $o2] k {1 2} {
+        set h [expr {max($h, [fl::strip_cell ${name}_s$k $d {} $build [dict replace $o measure 1]])}]
+    }
+    set s1 [fl::strip_cell ${name}_s1 $d1 {} $build [dict replace $o1 height $h]]
+    set s2 [fl::strip_cell ${name}_s2 $d2 {} $build [dict replace $o2 height $h]]
+    set drawn [dict create]
+    foreach d [concat $d1 $d2] {
+        lassign $d dev model nets params
+        set m [lindex $params 2]
+        if {$dev eq "XCK"} { set m [expr {2 * $m}] }
+        dict set drawn $dev $m
+        dict set drawn [dict get [fl::comparator_mirror] $dev] $m
+    }
+
+    # Gap positions: x3, d and 0 across the axis; q, qb, oa and pa from
+    # s2's edge to s1's in the side gap.
+    set x3 1.15
+    set d 0.55
+    set g0 1.6
+    set step 0.6
+    set edge 0.45
+    lassign [dict get $s1 box] l1 - r1
+    lassign [dict get $s2 box] l2 - r2
+    set w1 [expr {$r1 - $l1}]
+    set w2 [expr {$r2 - $l2}]
+    set e1 [expr {-$g0 - $w1}]
+    set xq [expr {$e1 - 2 * $edge - 3 * $step}]
+    set xqb [expr {$xq + $step}]
+    set xoa [expr {$xqb + $step}]
+    set xpa [expr {$xoa + $step}]
+    set e2 [expr {$xq - $edge}]
+    set ol [expr {$e2 - $w2}]
+    load ${name}_h -silent
+    foreach {cell X w} [list [dict get $s1 cell] $e1 $w1 [dict get $s2 cell] $ol $w2] {
+        set box [expr {$cell eq [dict get $s1 cell] ? [dict get $s1 box] : [dict get $s2 box]}]
+        set x0 [lindex $box 0]
+        getcell $cell child 0 0 parent [fl::snap [expr {$X - $x0}]]um 0um
+        select clear
+        getcell $cell child 0 0 parent [fl::snap [expr {-$X + $x0}]]um 0um h
+        select clear
+    }
+
+    # Track heights.
+    set n1 [dict get $s1 nets]
+    set n2 [dict get $s2 nets]
+    foreach net {CK T OB OA PA} { set y1($net) [lindex [dict get $n1 $net] 0] }
+    foreach net {OA Q QB} { set y2($net) [lindex [dict get $n2 $net] 0] }
+    set bw [fl::r wire]
+    set hw [expr {$bw / 2.0}]
+    set tw [fl::r tap_w]
+    set hq [expr {$h - $tw - 0.9}]
+    set hqb [expr {$hq - $step}]
+    if {$hqb < $y1(OA) + 0.6 || $hqb < $y2(OA) + 0.6} { error "comparator: no room for Q and QB over the latch's tracks" }
+
+    # Across the axis: CK and T straight, CK down to the bottom edge.
+    foreach net {CK T} { fl::rect metal2 -$g0 [expr {$y1($net) - $hw}] $g0 [expr {$y1($net) + $hw}] }
+    fl::via 0 $y1(CK) 2 3
+    fl::wire metal3 0 0 0 $y1(CK) $bw
+    # OA to side B's gates on Metal2, OB to side A's over it on Metal4.
+    set ya $y1(OA)
+    set yb $y1(OB)
+    fl::rect metal2 -$g0 [expr {$ya - $hw}] -$d [expr {$ya + $hw}]
+    fl::via -$d $ya 2 3
+    fl::wire metal3 -$d $yb -$d $ya $bw
+    fl::via -$d $yb 2 3
+    fl::rect metal2 -$d [expr {$yb - $hw}] $g0 [expr {$yb + $hw}]
+    fl::rect metal2 $d [expr {$ya - $hw}] $g0 [expr {$ya + $hw}]
+    fl::via $d $ya 2 3
+    fl::wire metal3 $d $yb $d $ya $bw
+    fl::via $d $yb 3 4
+    fl::rect metal4 -$x3 [expr {$yb - $hw}] $d [expr {$yb + $hw}]
+    fl::ch_via -$x3 $yb 2 4
+    fl::rect metal2 -$g0 [expr {$yb - $hw}] -$x3 [expr {$yb + $hw}]
+
+    # Side gaps, each side's mirror image but for Q and QB's heights over
+    # the latch.
+    foreach s {1 -1} {
+        set m [expr {$s < 0}]
+        # OA to the buffer's gates
+        fl::rect metal2 [expr {$s * $e2}] [expr {$y2(OA) - $hw}] [expr {$s * $xoa}] [expr {$y2(OA) + $hw}]
+        fl::via [expr {$s * $xoa}] $y2(OA) 2 3
+        fl::wire metal3 [expr {$s * $xoa}] $y2(OA) [expr {$s * $xoa}] $y1(OA) $bw
+        fl::via [expr {$s * $xoa}] $y1(OA) 2 3
+        fl::rect metal2 [expr {$s * $xoa}] [expr {$y1(OA) - $hw}] [expr {$s * $e1}] [expr {$y1(OA) + $hw}]
+        # PA up to the top edge
+        fl::rect metal2 [expr {$s * $xpa}] [expr {$y1(PA) - $hw}] [expr {$s * $e1}] [expr {$y1(PA) + $hw}]
+        fl::via [expr {$s * $xpa}] $y1(PA) 2 3
+        fl::wire metal3 [expr {$s * $xpa}] $y1(PA) [expr {$s * $xpa}] $h $bw
+        # this side's output down to the bottom edge and up to its run
+        set hout [expr {$m ? $hqb : $hq}]
+        set hin [expr {$m ? $hq : $hqb}]
+        fl::rect metal2 [expr {$s * $e2}] [expr {$y2(Q) - $hw}] [expr {$s * $xq}] [expr {$y2(Q) + $hw}]
+        fl::via [expr {$s * $xq}] $y2(Q) 2 3
+        fl::wire metal3 [expr {$s * $xq}] 0 [expr {$s * $xq}] $hout $bw
+        fl::via [expr {$s * $xq}] $hout 3 4
+        fl::rect metal4 [expr {$s * $xq}] [expr {$hout - $hw}] [expr {-$s * $xqb}] [expr {$hout + $hw}]
+        # the other side's output into this side's NOR
+        fl::rect metal2 [expr {$s * $e2}] [expr {$y2(QB) - $hw}] [expr {$s * $xqb}] [expr {$y2(QB) + $hw}]
+        fl::via [expr {$s * $xqb}] $y2(QB) 2 3
+        fl::wire metal3 [expr {$s * $xqb}] $y2(QB) [expr {$s * $xqb}] $hin $bw
+        fl::via [expr {$s * $xqb}] $hin 3 4
+    }
+
+    # Rails and n-well across the gaps, and out to the VSS stacks at the
+    # outer ends.
+    set xo [expr {$ol - 0.8}]
+    set yw [expr {max([dict get $s1 ywell], [dict get $s2 ywell])}]
+    set nwc [fl::r NW.c]
+    foreach {a b} [list $e2 $e1 -$g0 $g0 [expr {-$e1}] [expr {-$e2}]] {
+        fl::rect metal1 $a 0 $b $tw
+        fl::rect metal1 $a [expr {$h - $tw}] $b $h
+        fl::rect nwell $a $yw $b [expr {$h + $nwc}]
+    }
+    set terms {}
+    foreach s {1 -1} {
+        fl::rect metal1 [expr {$s * $xo}] 0 [expr {$s * $ol}] $tw
+        set xv [expr {$s * ($xo + 0.4)}]
+        fl::ch_via $xv [expr {$tw / 2.0}] 1 3
+        fl::wire metal3 $xv [expr {$tw / 2.0}] $xv $h $bw
+        lappend terms [dict create net [expr {$s > 0 ? "VSS" : "VSS_B"}] kind strap x $xv s0 $h s1 $h y $h lo $h hi $h]
+        lappend terms [dict create net [expr {$s > 0 ? "PA" : "PB"}] kind strap x [expr {$s * $xpa}] s0 $h s1 $h y $h lo $h hi $h]
+    }
+    set yv [expr {$h - $tw / 2.0}]
+    fl::ch_via $xvdd $yv 1 3
+    lappend terms [dict create net VDD kind strap x $xvdd s0 $yv s1 $yv y $h lo $h hi $h]
+    set ports [list [list CK 0.0] [list Q $xq] [list QB [expr {-$xq}]]]
+    return [dict create box [list $xo 0.0 [expr {-$xo}] $h] terms $terms ports $ports drawn $drawn]
+}
+
+# The channel's tracks from left to right: PA and PB either side of VDD
+# on the latch's axis, each with a VSS track on its other side over its
+# length.  VSS_B is side B's, joined to VSS by the latch's rails.  INP and
+# INN each have two neighbours.
 proc fl::comparator_tracks {} {
-    return {Q QB_A SA OB_A OA DA PA CK T VSS INP INN VBN REFN REFP VDD T_B CK_B PB DB OB OA_B SB Q_B QB}
+    return {VBN INP REFN REFP INN VSS PA VDD PB VSS_B}
 }
 
-# Layout as the OTA's: the blocks in two columns around a channel.  The
-# ports' tracks run up to the cell's top edge, where the flash meets them.
-# Returns {cell box ports}; a cell already drawn in this session is reused.
+# Layout: the latch at the foot, its axis at x = 0, and over it the
+# preamp and side A's load left of a channel and side B's load right of
+# it.  The preamp's ports run up to the top edge and the latch's down to
+# the bottom edge, where the flash's buses meet them.  Returns {cell box
+# ports}, each port {NAME INDEX x0 y0 x1 y1}; a cell already drawn in this
+# session is reused.
 proc fl::comparator_layout {p build} {
     variable comparator_drawn
     set p [fl::comparator_check $p]
@@ -158,77 +308,79 @@ proc fl::comparator_layout {p build} {
     set drawn [dict create]
     set blocks [fl::mos_blocks $name [fl::comparator_plan $p] $devices {} drawn]
     set res [fl::res_blocks $devices $build drawn]
+    set nets [fl::comparator_tracks]
+    set pitch [expr {[fl::r wire] + [fl::r wire_sp]}]
+    set x0 [expr {-[lsearch $nets VDD] * $pitch - [fl::r wire] / 2.0}]
+    set xvdd [expr {$x0 + [lsearch $nets VDD] * $pitch + [fl::r wire] / 2.0}]
+    set latch [fl::comparator_latch $name $p $build $xvdd]
+    dict for {dev n} [dict get $latch drawn] { dict set drawn $dev $n }
     fl::count_check $devices $drawn
 
+    # The latch's stubs run in the gap over it.
     set gap 3.0
-    # The preamp stands at the foot of the left column, below the latch
-    # tracks' ends, so that its stubs cross none of them.
-    # A latch half reaches the nets of the other half, the clock and the
-    # tail on tracks of its own, mirror images of the other half's, joined
-    # over the cell; no stub crosses the channel's middle.  A net whose
-    # terminals all lie in one block is joined by that block's strap and
-    # has no track.
-    set own [dict create latchpA {OB OB_A QB QB_A} latchA {OB OB_A QB QB_A} \
-        latchpB {OA OA_B Q Q_B CK CK_B T T_B} latchB {OA OA_B Q Q_B CK CK_B T T_B}]
-    dict for {blk map} $own {
-        dict set blocks $blk terms [lmap t [dict get $blocks $blk terms] {
-            set net [dict get $t net]
-            dict replace $t net [expr {[dict exists $map $net] ? [dict get $map $net] : $net}]
-        }]
-    }
-    set joins {OA OA_B 1.0 OB OB_A 2.0 Q Q_B 3.5 QB QB_A 4.5 T T_B 6.0 CK CK_B 7.5}
-    set top 9.0
-    set joined [lmap {a b y} $joins {list $a $b}]
+    set above 3.5
+    set xr [expr {$x0 + [fl::ch_width $nets {}]}]
+    set ht [lindex [dict get $latch box] 3]
+    set lo [expr {$ht + 0.5}]
+    set hi [expr {$ht + $above - 0.5}]
+    # PA and PB keep to the stubs' lowest heights, VSS to their highest.
+    set terms [lmap t [dict get $latch terms] {
+        dict replace $t y [expr {[string match VSS* [dict get $t net]] ? $hi : $lo}] lo $lo hi $hi
+    }]
+    # A net whose terminals all lie in one block is joined by that block's
+    # strap and has no track.
     set owners [dict create]
     dict for {blk b} $blocks {
         foreach t [dict get $b terms] { dict set owners [dict get $t net] $blk 1 }
     }
+    foreach b $res {
+        foreach t [dict get $b terms] { dict set owners [dict get $t net] res 1 }
+    }
+    foreach t $terms { dict set owners [dict get $t net] latch 1 }
     dict for {net blks} $owners {
-        if {[dict size $blks] == 1 && $net ni [concat [fl::comparator_ports] {*}$joined]} {
+        if {[dict size $blks] == 1 && [dict keys $blks] in [dict keys $blocks] && $net ni [fl::comparator_ports]} {
             set blk [dict keys $blks]
             dict set blocks $blk terms [lmap t [dict get $blocks $blk terms] {
                 expr {[dict get $t net] eq $net ? [continue] : $t}
             }]
         }
     }
-    set left [list [dict get $blocks latchpA] [dict get $blocks latchA] [lindex $res 0] [dict get $blocks pre]]
-    set right [list [dict get $blocks latchpB] [dict get $blocks latchB] [lindex $res 1]]
-    set nets [fl::comparator_tracks]
+    set left [list [dict get $blocks pre] [lindex $res 0]]
+    set rb [lindex $res 1]
+    dict set rb terms [lmap t [dict get $rb terms] {
+        expr {[dict get $t net] eq "VSS" ? [dict replace $t net VSS_B] : $t}
+    }]
+    set right [list $rb]
+    set hleft [expr {([llength $left] - 1) * $gap}]
+    foreach b $left { set hleft [expr {$hleft + [lindex [fl::ch_size $b] 1]}] }
+    set ytop [expr {$ht + $above + $hleft}]
     foreach b [concat $left $right] {
         foreach t [dict get $b terms] {
             if {[dict get $t net] ni $nets} { error "comparator: net [dict get $t net] has no place in the channel" }
         }
     }
-    set xr [expr {2 * $gap + [fl::ch_width $nets {}]}]
-    load ${name}_h -silent
     set wl [tcl::mathfunc::max {*}[lmap b $left {lindex [fl::ch_size $b] 0}]]
     set wr [tcl::mathfunc::max {*}[lmap b $right {lindex [fl::ch_size $b] 0}]]
-    lassign [fl::ch_column $left 0.0 0.0 right 0 $gap] lterms yl
-    lassign [fl::ch_column $right $xr 0.0 left 1 $gap] rterms yr
-    # Each stub of side A and its mirror image from side B are routed one
-    # after the other, so that both find their heights among the same stubs.
-    set terms {}
-    foreach a [lrange $lterms 0 [llength $rterms]-1] b $rterms { lappend terms $a $b }
-    lappend terms {*}[lrange $lterms [llength $rterms] end]
+    load ${name}_h -silent
+    lassign [fl::ch_column $left [expr {$x0 - $gap}] $ytop right 0 $gap] lterms yl
+    lassign [fl::ch_column $right [expr {$xr + $gap}] $ytop left 1 $gap] rterms yr
+    lappend terms {*}$lterms {*}$rterms
+    set top [expr {$ytop + 1.0}]
     set ports {}
     set k 1
-    foreach port [lsort -unique [concat [fl::comparator_ports] {*}$joined]] { lappend ports [list $port $k]; incr k }
-    set boxes [fl::ch_route $terms $gap $nets $ports {} $top]
-
-    # The joins: Metal4 over the columns, under the port boxes, a clock or
-    # tail join well away from a join of the latch's outputs.
-    set bw [fl::r wire]
-    set x [dict create]
-    foreach box $boxes { dict set x [lindex $box 0] [expr {([lindex $box 2] + [lindex $box 4]) / 2.0}] }
-    foreach {a b y} $joins {
-        set xa [dict get $x $a]
-        set xb [dict get $x $b]
-        fl::rect metal4 [expr {min($xa, $xb) - $bw / 2.0}] [expr {$y - $bw / 2.0}] [expr {max($xa, $xb) + $bw / 2.0}] [expr {$y + $bw / 2.0}]
-        fl::ch_via $xa $y 3 4
-        fl::ch_via $xb $y 3 4
-    }
+    foreach port [fl::comparator_ports] { lappend ports [list $port $k]; incr k }
+    # VDD's stubs are 0.5 um wide: the latch's lies under its track and
+    # needs Metal4's least area.
+    set boxes [fl::ch_route $terms $x0 $nets $ports {VDD {0.3 0.5}} $top]
     set boxes [lmap box $boxes { expr {[lindex $box 0] in [fl::comparator_ports] ? $box : [continue]} }]
-    set bbox [list [expr {-$wl}] [expr {min($yl, $yr)}] [expr {$xr + $wr}] $top]
+    set bw [fl::r wire]
+    foreach port [dict get $latch ports] {
+        lassign $port net x
+        lappend boxes [list $net [expr {[lsearch [fl::comparator_ports] $net] + 1}] \
+            [expr {$x - $bw / 2.0}] 0.0 [expr {$x + $bw / 2.0}] $bw]
+    }
+    lassign [dict get $latch box] bx0 - bx1
+    set bbox [list [expr {min($bx0, $x0 - $gap - $wl)}] 0.0 [expr {max($bx1, $xr + $gap + $wr)}] $top]
 
     select top cell
     flatten -nolabels $name

@@ -76,7 +76,9 @@ proc fl::flash_spice {p build} {
 # Layout: the ladder, the diode and the seven comparators stand in a row
 # with their tops aligned; over them a crossbar of one Metal4 track a
 # shared net, which each terminal reaches by a Metal3 line straight up.
-# The outputs' lines run on to the top edge, where they are the ports.
+# Under the comparators runs the clock's track, which each comparator's
+# clock reaches by a Metal3 line straight down, and the outputs' lines run
+# on down to the bottom edge, where they are the ports.
 proc fl::flash_layout {p build} {
     set p [fl::flash_check $p]
     set name [fl::flash_name $p]
@@ -117,11 +119,17 @@ proc fl::flash_layout {p build} {
     }
     dict set bias terms $bterms
 
-    # Comparators: each port's box top is its line's start.
+    # Comparators: a port's box top is its line's start, or its bottom for
+    # the ports at the bottom edge.
     set cterms {}
+    set cy0 [lindex [dict get $cmp box] 1]
     foreach port [dict get $cmp ports] {
         lassign $port net idx a b c d
-        lappend cterms [dict create net $net kind m3 x [expr {($a + $c) / 2.0}] y $d]
+        if {abs($b - $cy0) < 1e-6} {
+            lappend cterms [dict create net $net kind down x [expr {($a + $c) / 2.0}] y $b]
+        } else {
+            lappend cterms [dict create net $net kind m3 x [expr {($a + $c) / 2.0}] y $d]
+        }
     }
     dict set cmp terms $cterms
 
@@ -154,11 +162,11 @@ proc fl::flash_layout {p build} {
     }
 
     # Crossbar, from the comparators up.  Its tracks run the flash's whole
-    # width, so they stand 1 um apart, and the clock keeps to the bottom
-    # behind the supplies, away from the inputs and the ladder's joints.
+    # width, so they stand 1 um apart; the inputs come first, for the
+    # shortest lines, each between two quiet tracks.
     set bw [fl::r wire]
     set sp 1.0
-    set tracks {CKQ VDD VSS IREF VQP VQN VREFP R1 R3 R5 R7 R9 R11 R13 VREFN}
+    set tracks {VSS VQP VDD VQN IREF VREFP R1 R3 R5 R7 R9 R11 R13 VREFN}
     set tw [dict create VSS 0.8 VDD 0.8]
     set y $gap
     set ty [dict create]
@@ -170,6 +178,8 @@ proc fl::flash_layout {p build} {
     }
     set ytop [expr {$y + $gap}]
     set xs [dict create]
+    set down [lmap t $lines {expr {[dict get $t kind] eq "down" ? $t : [continue]}}]
+    set lines [lmap t $lines {expr {[dict get $t kind] eq "down" ? [continue] : $t}}]
     foreach t $lines {
         set net [dict get $t net]
         set x [dict get $t x]
@@ -201,12 +211,30 @@ proc fl::flash_layout {p build} {
         fl::rect metal4 $xa [expr {$yt - $ht}] $xb [expr {$yt + $ht}]
         dict set pins $net [list metal4 $xa [expr {$yt - $ht}] [expr {$xa + 1.0}] [expr {$yt + $ht}]]
     }
-    for {set k 0} {$k < 7} {incr k} {
-        foreach net [list T$k TB$k] {
-            set x [lindex [dict get $xs $net] 0]
-            dict set pins $net [list metal3 [expr {$x - $bw / 2.0}] [expr {$ytop - 1.0}] [expr {$x + $bw / 2.0}] $ytop]
+
+    # The clock's track under the comparators, the outputs' lines down past
+    # it to the bottom edge.
+    set yc [expr {-$ch - $gap - $bw / 2.0}]
+    set ybot [expr {$yc - $bw / 2.0 - $gap}]
+    set xc {}
+    foreach t $down {
+        set net [dict get $t net]
+        set x [dict get $t x]
+        set y0 [dict get $t y]
+        if {$net eq "CKQ"} {
+            fl::rect metal3 [expr {$x - $bw / 2.0}] [expr {$yc - $bw / 2.0}] [expr {$x + $bw / 2.0}] $y0
+            fl::ch_array $x $yc 3 4 $bw $bw
+            lappend xc $x
+        } else {
+            fl::rect metal3 [expr {$x - $bw / 2.0}] $ybot [expr {$x + $bw / 2.0}] $y0
+            dict set pins $net [list metal3 [expr {$x - $bw / 2.0}] $ybot [expr {$x + $bw / 2.0}] [expr {$ybot + 1.0}]]
         }
     }
+    if {[llength $xc] != 7} { error "flash: the clock reaches [llength $xc] comparators, not 7" }
+    set xa [expr {[tcl::mathfunc::min {*}$xc] - 1.0}]
+    set xb [expr {[tcl::mathfunc::max {*}$xc] + 1.0}]
+    fl::rect metal4 $xa [expr {$yc - $bw / 2.0}] $xb [expr {$yc + $bw / 2.0}]
+    dict set pins CKQ [list metal4 $xa [expr {$yc - $bw / 2.0}] [expr {$xa + 1.0}] [expr {$yc + $bw / 2.0}]]
 
     select top cell
     flatten -nolabels $name

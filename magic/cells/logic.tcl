@@ -8,9 +8,9 @@ namespace eval fl {
     variable logic_n {0.6 0.13}
     variable logic_p {1.2 0.13}
     # Copies of dac_drive in parallel in the CKQ path: the flash's clock
-    # load is about four times a dac_drive output's (docs/datasheets/adcsf_clk.md).
-    variable clk_copies 4
-    variable clk_dummies 7
+    # load is about twice a dac_drive output's (docs/datasheets/adcsf_clk.md).
+    variable clk_copies 2
+    variable clk_dummies 12
 }
 
 proc fl::logic_check {p} {

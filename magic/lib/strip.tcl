@@ -11,6 +11,10 @@
 # groups (strips joined by a jumper, or single terminals) takes a track.
 # Ports are labelled on their track, or where they have none on their
 # gate contact or strip.
+# opts (optional): tracks, nets that get a track of their own in that order
+# from the nmos row up ("-" leaves one empty); exits, {NET {left right}} for such tracks that run
+# on to the cell's edge; height, the least height of the cell; measure = 1
+# returns the height that the cell would take, and draws nothing.
 
 namespace eval fl {
     variable strip_pitch 2.04
@@ -51,7 +55,9 @@ proc fl::strip_orient {fingers rail} {
     return $out
 }
 
-proc fl::strip_cell {name devices ports build} {
+proc fl::strip_cell {name devices ports build {opts {}}} {
+    set own [expr {[dict exists $opts tracks] ? [dict get $opts tracks] : {}}]
+    set exits [expr {[dict exists $opts exits] ? [dict get $opts exits] : {}}]
     set types [dict create]
     foreach dev $devices {
         lassign $dev dname model nets params
@@ -121,7 +127,7 @@ proc fl::strip_cell {name devices ports build} {
     set pins [dict create]
     set spans {}
     dict for {net rs} $roots {
-        if {[dict size $rs] < 2} continue
+        if {[dict size $rs] < 2 && $net ni $own} continue
         dict set pins $net [dict values $rs]
         set xs [lmap k [dict values $rs] {lindex $terms $k 2}]
         lappend spans [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $net]
@@ -129,6 +135,16 @@ proc fl::strip_cell {name devices ports build} {
     set spans [lsort -real -index 0 $spans]
     set track [dict create]
     set t 0
+    foreach net $own {
+        if {$net eq "-"} { incr t; continue }
+        if {![dict exists $pins $net]} { error "strip: $name: net $net has no terminal for its track" }
+        dict set track $net $t
+        incr t
+    }
+    set spans [lmap sp $spans {expr {[lindex $sp 2] in $own ? [continue] : $sp}}]
+    dict for {net sides} $exits {
+        if {$net ni $own} { error "strip: $name: exit $net has no track of its own" }
+    }
     while {[llength $spans]} {
         set last -1e9
         set left {}
@@ -155,6 +171,13 @@ proc fl::strip_cell {name devices ports build} {
         $yn + [dict get $gn sd_y1] + [dict get $gp sd_y1] + 0.8)}]
     set yrail [expr {$yp - [dict get $gp sd_y0] + 0.75}]
     set ytop [expr {$yrail + $tw}]
+    if {[dict exists $opts measure] && [dict get $opts measure]} { return $ytop }
+    if {[dict exists $opts height] && $ytop < [dict get $opts height]} {
+        set up [expr {[dict get $opts height] - $ytop}]
+        set yp [expr {$yp + $up}]
+        set yrail [expr {$yrail + $up}]
+        set ytop [expr {$ytop + $up}]
+    }
 
     load ${name}_h -silent
     set np [llength [dict get $rows p]]
@@ -199,6 +222,7 @@ proc fl::strip_cell {name devices ports build} {
     # gate contact; its Metal2 pad is drawn tall for M2.d.
     set ys [dict create n [expr {$yn + [dict get $gn sd_y1] - 0.2}] p [expr {$yp - [dict get $gp sd_y1] + 0.2}]]
     set labels [dict create]
+    set nets [dict create]
     dict for {net ks} $pins {
         set yt [expr {$ylo + [dict get $track $net] * 0.6}]
         set xs {}
@@ -214,9 +238,15 @@ proc fl::strip_cell {name devices ports build} {
                 fl::via $x $yt 2 3
             }
         }
-        set a [tcl::mathfunc::min {*}$xs]
-        set b [tcl::mathfunc::max {*}$xs]
-        fl::rect metal2 [expr {$a - $ext}] [expr {$yt - $bw / 2.0}] [expr {$b + $ext}] [expr {$yt + $bw / 2.0}]
+        set a [expr {[tcl::mathfunc::min {*}$xs] - $ext}]
+        set b [expr {[tcl::mathfunc::max {*}$xs] + $ext}]
+        if {[dict exists $exits $net]} {
+            if {"left" in [dict get $exits $net]} { set a $xl }
+            if {"right" in [dict get $exits $net]} { set b $xr }
+        }
+        fl::rect metal2 $a [expr {$yt - $bw / 2.0}] $b [expr {$yt + $bw / 2.0}]
+        dict set nets $net [list $yt $a $b]
+        set a [expr {$a + $ext}]
         dict set labels $net [list metal2 [expr {$a - $ext}] [expr {$yt - $bw / 2.0}] [expr {$a + $ext}] [expr {$yt + $bw / 2.0}]]
     }
     # A port of one group: its label on a gate contact or a strip's stack.
@@ -246,7 +276,8 @@ proc fl::strip_cell {name devices ports build} {
     file mkdir $build/cells
     select top cell
     gds write $build/cells/$name.gds
-    return [dict create cell $name box [list $xl 0 $xr $ytop] tracks $ntracks]
+    return [dict create cell $name box [list $xl 0 $xr $ytop] tracks $ntracks nets $nets \
+        ywell $ywell yrail $yrail]
 }
 
 # A via stack from a strip's Metal1 to Metal3, its Metal2 pad 0.5 um tall.
