@@ -101,13 +101,15 @@ proc fl::comparator_spice {p build} {
 
 # The preamp's block: its quad in two common-centroid rows, each of the
 # two devices that must match at the outer thresholds (XIA with XRB, gates
-# near the upper reference, and XRA with XIB), and the tail.
+# near the upper reference, and XIB with XRA), and the tail.  Row 0 starts
+# with side A's device and row 1 with side B's, so that PA and PB each lie
+# next to the common source's bus in one row.
 proc fl::comparator_plan {p} {
     dict with p {}
     set k [lindex $input 2]
     lassign [fl::halves [lindex $tail 2]] t0 t1
     return [dict create \
-        pre [list nmos [list [list XIA XRB $k] {}] [list [list XRA XIB $k] {}] \
+        pre [list nmos [list [list XIA XRB $k] {}] [list [list XIB XRA $k] {}] \
                        [list {} [list [list XT $t0]]] [list {} [list [list XT $t1]]]]]
 }
 
@@ -368,7 +370,8 @@ proc fl::comparator_layout {p build} {
     set top [expr {$ytop + 1.0}]
     set ports {}
     set k 1
-    foreach port [fl::comparator_ports] { lappend ports [list $port $k]; incr k }
+    # VSS_B runs up to the top edge as VSS does, beside PB as VSS beside PA.
+    foreach port [concat [fl::comparator_ports] VSS_B] { lappend ports [list $port $k]; incr k }
     # VDD's stubs are 0.5 um wide: the latch's lies under its track and
     # needs Metal4's least area.
     set boxes [fl::ch_route $terms $x0 $nets $ports {VDD {0.3 0.5}} $top]
