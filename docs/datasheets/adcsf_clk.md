@@ -10,10 +10,10 @@ The comparators' decision arrives a decision time after CKQ rises and holds unti
 
 CKQ reaches the comparators through copies of dac_drive, so that the gate delay, which moves by about 200 ps between tt and the slow corners, appears in both paths and cancels in the loop delay (third review, R3.1).
 The divider's Q and QB drive two equal buffers (inv_x1, then inv_x4): QB's gives CKD and Q's gives CQ.
-CQ drives the D input of four dac_drive copies in parallel, held open by a tie (HI) on their CK, whose SWN outputs together are CKQ.
+CQ drives the D input of two dac_drive copies in parallel, held open by a tie (HI) on their CK, whose SWN outputs together are CKQ.
 In a copy CQ's edge passes the D input's inverter and then the pmos stack of the latch's second node, and in a clocked dac_drive CKD's edge passes the CK input's inverter and then the same stack; after it both paths run through the same two inverters.
-Four copies because the flash's CKQ input is about four times the load of one dac_drive output (Hand calculations).
-Gate loads on CQ (11 pairs of four-finger devices) make CQ's load equal to CKD's, the seven dac_drive CK inputs and their wiring, and a load on QD stands before the flip-flop so that QD's wire crosses the flip-flop as QBD's does on its way back to D.
+Two copies because the flash's CKQ input is about twice the load of one dac_drive output (Hand calculations).
+Gate loads on CQ (12 pairs of four-finger devices) make CQ's load equal to CKD's, the seven dac_drive CK inputs and their wiring, and a load on QD stands before the flip-flop so that QD's wire crosses the flip-flop as QBD's does on its way back to D.
 RST resets the flip-flop, so Q is low when RST falls and the first rising edge of CLK2X after it makes CKQ rise; two modulators on one CLK2X and RST then run in step.
 
 ## Ports
@@ -33,23 +33,23 @@ RST resets the flip-flop, so Q is low when RST falls and the first rising edge o
 
 Every nmos finger is 0.6/0.13 um and every pmos finger 1.2/0.13 um, as in the logic cells.
 dac_drive: CK and D inverters 2 fingers, the latch's stacks 2, keepers 1, the first output inverters 3, the last 6.
-adcsf_clk: the divider is a dff_r, the buffers inv_x1 and inv_x4, four dac_drive copies, 11 load pairs of 4 fingers on CQ and one of 2 on QD, and the tie.
+adcsf_clk: the divider is a dff_r, the buffers inv_x1 and inv_x4, two dac_drive copies, 12 load pairs of 4 fingers on CQ and one of 2 on QD, and the tie.
 
 ## Hand calculations
 
-The loads come from benches/clk_loads.sp, the charge that an ideal source gives on a rising edge: the extracted flash's CKQ input takes 453 fF and seven dac_drive CK inputs 174 fF.
+The loads come from benches/clk_loads.sp, the charge that an ideal source gives on a rising edge: the extracted flash's CKQ input takes 165 fF at tt (453 fF with the channel-drawn comparators of commit 2accb23) and seven dac_drive CK inputs 174 fF.
 The modulator floor plan will add wiring, estimated at 0.2 fF a um of Metal3: 100 um to the flash (20 fF), 200 um along the seven dac_drive gates (40 fF) and 300 um from a dac_drive to one cell of each DAC (60 fF).
 A dac_drive output drives the switch gates of a dac_unit_17p14u (8 um of pmos, about 13 fF) and of four dac_unit_8p57u, which stand in for the DAC2 to DAC5 units not drawn yet (4 um each, 26 fF), the 60 fF of wiring and its own drains (about 11 fF): about 110 fF.
-CKQ's 473 fF is 4.3 times that, so four copies in parallel each drive 118 fF.
+CKQ's 185 fF is 1.7 times that, so two copies in parallel each drive 93 fF.
 
 Edge into the DAC gates.
 The last inverter (3.6 um of nmos) conducts about 760 uA at ss_hot, so 10 to 90 % of 1.08 V on 110 fF takes 0.8 x 1.08 V x 110 fF / 760 uA = 125 ps with a step at its input.
 The DAC unit must settle to 1 % within 0.8 ns (the architecture's target), so the row's limit is 200 ps, which leaves 0.6 ns for the current itself.
 
 Supply current.
-Each CKQ period charges CKQ's 473 fF once, 84 uA at 148 MHz, and CKD's 214 fF, 38 uA.
-That leaves about 30 uA of the 0.15 mA for the flip-flop at 296 MHz, its buffers, the copies and CQ's loads, which the matching alone (CQ's load equal to CKD's, 38 uA) exceeds.
-The row cannot be met while the flash's clock input stays at 453 fF; most of it is the comparators' channel wiring (docs/datasheets/comparator.md).
+Each CKQ period charges CKQ's 185 fF once, 33 uA at 148 MHz and 1.2 V, and CKD's 214 fF, 38 uA, and CQ's matching load takes as much as CKD.
+That leaves about 40 uA of the 0.15 mA for the flip-flop at 296 MHz, its buffers and the copies' own nodes, which they exceed (Results).
+With the channel-drawn comparators CKQ took 84 uA alone.
 
 ## Benches
 

@@ -38,66 +38,86 @@ Lengths and widths in um, fingers a device.
 |---|---|---|---|
 | preamp input and reference | XIA, XRA, XIB, XRB | 2 / 0.5 | 4 |
 | preamp tail | XT | 2 / 1 | 10 (2 x the flash's diode of 5 on 10 uA) |
-| preamp loads, rppd | XLA, XLB | 1 / 26 | 5 in series (33.7 kOhm) |
+| preamp loads, rppd | XLA, XLB | 1 / 26 | 4 in series (27.0 kOhm at tt) |
 | latch input | XNA, XNB | 2 / 0.13 | 3 |
-| latch clock | XCK | 2 / 0.13 | 2 |
+| latch clock | XCK | 2 / 0.13 | 2, one on each side |
 | latch cross-coupled nmos | XXA, XXB | 2 / 0.13 | 2 |
 | latch cross-coupled pmos | XPA, XPB | 1 / 0.13 | 3 |
 | reset switches | XSA to XSD | 1 / 0.13 | 1 |
-| buffers | XUNA, XUNB and XUPA, XUPB | 1 / 0.13 | 2 and 4 |
-| NOR SR latch | XQ1 to XQ8 | 1 / 0.13 | nmos 2, pmos 4 |
+| buffers | XUNA, XUNB and XUPA, XUPB | 1 / 0.13 and 2 / 0.13 | 1 and 2 |
+| NOR SR latch | XQ1 to XQ8 | nmos 1 / 0.13, pmos 2 / 0.13 | 2 |
 
 ## Hand calculations
 
-The operating point below is the schematic's at tt, from an .op run with ngspice -b outside the benches on 2026-12-21, on the deck of benches/comparator.sp with the input at each threshold and the sizes of commit 19bcc87 (the control block printed the devices' ids, gm and gds).
+The operating point below is the schematic's at tt, from an .op run with ngspice -b outside the benches on 2026-12-21, on the deck of benches/comparator.sp with the input at each threshold and the sizes of commit 19bcc87, whose preamp had loads of 5 units (the control block printed the devices' ids, gm and gds).
+The preamp's currents do not depend on the load, so the same figures serve the 4-unit load of 27.0 kOhm.
 
-| threshold | tail | current a device | gm a device | gds a device | load |
-|---|---|---|---|---|---|
-| middle (0 V) | 19.9 uA | 4.96 uA, all four | 0.118 mS | 4.7 uS | 33.7 kOhm |
-| top (+0.514 V) | 22.5 uA | 11.2 uA in XIA and XRB, the others off | 0.215 mS | 12.5 uS | 33.7 kOhm |
+| threshold | tail | current a device | gm a device | gds a device |
+|---|---|---|---|---|
+| middle (0 V) | 19.9 uA | 4.96 uA, all four | 0.118 mS | 4.7 uS |
+| top (+0.514 V) | 22.5 uA | 11.2 uA in XIA and XRB, the others off | 0.215 mS | 12.5 uS |
 
 Preamp gain.
-At the middle threshold each side's output moves by gm times half the input through its load in parallel with two devices' gds, so A = gm / (1/R + 2 gds) = 0.118 mS / 39.1 uS = 3.02.
-At the top threshold only XIA and XRB conduct and their common source follows half the input, so A = 0.5 x 0.215 mS / (1/R + gds) = 2.55.
-The same .op with 1 mV of input reads 3.03 and 2.55.
+At the middle threshold each side's output moves by gm times half the input through its load in parallel with two devices' gds, so A = gm / (1/R + 2 gds) = 0.118 mS / 46.5 uS = 2.54.
+At the top threshold only XIA and XRB conduct and their common source follows half the input, so A = 0.5 x 0.215 mS / (1/R + gds) = 2.17.
+The load has 4 units, not 5, for the decision time (below): the preamp's outputs sit 10 uA x 27 kOhm under VDD, 0.27 V in place of 0.34 V, which gives the latch's input pair more gate drive at ss_cold.
 
 Offset.
 The kit's nmos threshold coefficient is 3.9 mV um (analysis/pelgrom.tcl reads it from the kit), so each 8 um2 preamp device has 1.95 mV of threshold sigma.
 At the middle threshold all four devices count, 2 x 1.95 = 3.9 mV.
-The latch input pair (0.78 um2 a device, 4.4 mV each, 6.2 mV as a pair) counts divided by the preamp gain, 2.1 mV, and the cross-coupled pairs add about 1 mV more.
-The estimate is 4.6 mV against the limit of 8 mV.
+The latch input pair (0.78 um2 a device, 4.4 mV each, 6.2 mV as a pair) counts divided by the preamp gain, 2.4 mV, and the cross-coupled pairs add about 1 mV more.
+The estimate is 4.7 mV against the limit of 8 mV.
 The threshold error of the layout itself adds to every seed alike, so it moves the mean, not the sigma.
 
 Decision time.
 The latch regenerates with a time constant tau = C / gm of its cross-coupled inverters, and the time from the clock edge to a full-swing output grows by tau ln(2 mV / 0.1 mV) = 3 tau between the two decision rows.
-At the balance point of the schematic at tt (an .op run the same way with CK held high and no input, OA = OB = 0.58 V) XXA has 0.57 mS and XPA 0.40 mS, and the gates and drains on OA add to about 8 fF, so tau is about 8 ps and 3 tau 25 ps.
-The extraction adds about 45 fF of wiring to OA, which makes tau about 55 ps and 3 tau about 0.17 ns; the initial imbalance that the latch starts from is the preamp's output (3 mV per mV of input) integrated on DA and DB before the cross-coupled pairs turn on.
+At the balance point of the schematic at tt (an .op run the same way with CK held high and no input, OA = OB = 0.58 V) XXA has 0.57 mS and XPA 0.40 mS.
+On OA the extraction puts 14.2 fF of wiring, of which 2.0 fF couples to OB and counts twice in the regeneration, and the gates and drains add about 7 fF, so C is about 23 fF, tau about 24 ps and 3 tau about 72 ps.
+The channel layout's 49.5 fF on OA gave about 55 ps.
+Before the regeneration the clock's edge must pull DA from VDD to about VDD - Vtn through the input pair, whose gates sit at the preamp's output, so most of the decision time at ss_cold is this first phase, the buffer and the SR latch, not the regeneration (Results).
 
 Supply current.
 The preamp draws 20 uA at tt.
-Each clock charges OA, OB, DA and DB back to VDD and one of SA, SB and one of Q, QB when the decision changes, about 180 fC with the extracted capacitances, which is 27 uA at 148 MHz.
-The estimate is 47 uA; the bench reads 70 uA at tt (Results), so it leaves out about a third, which is the devices' own capacitance and the buffers' crossover current that it does not count.
+Each clock discharges OA and DA of the deciding side (about 21 and 11 fF with the devices), about half as much on the other side, T (about 13 fF), one of SA and SB (10 fF) and, with the decision toggling, one of Q and QB (24 fF): about 96 fF, which is 115 fC at 1.2 V and 17 uA at 148 MHz.
+The estimate is 37 uA; it leaves out the buffers' and the NOR gates' crossover current and the devices' junctions.
+
+Clock input.
+XCK's gates (4 um) and the four reset switches (4 um) are about 10 fF and the clock's wiring 6.6 fF, about 17 fF a comparator; with the flash's clock track (26 fF beyond the comparators' own) the flash's CKQ input is about 144 fF, against 165 fF that benches/clk_loads.sp reads on its extraction at tt.
 
 ## Layout
 
 The layout is drawn from the same device list as the schematic, and the generator stops if any device is not drawn with its count of fingers.
-The preamp's quad stands in two common-centroid rows of diffpair_cc's order, each pairing the two devices that must match at the outer thresholds (XIA with XRB, and XRA with XIB).
-The latch is drawn as two blocks, side A and its mirror image side B, one on either side of the routing channel of magic/lib/channel.tcl, and the loads are two res_array cells placed the same way.
-The channel's tracks are in mirror order, each latch half reaches the other half's nets, the clock and the tail on tracks of its own, and those pairs of tracks are joined in Metal4 over the cell, so that no stub crosses the channel's middle.
-The ports' tracks run up to the cell's top edge, where the flash's crossbar meets them.
 
-A StrongARM latch turns any difference between the loads of OA and OB into offset, and the channel's wiring is much larger than the devices' own capacitance.
-The first layout put the A and B devices in shared common-centroid rows and routed every net through one channel.
-In working-tree runs of `signoff sim signoff/comparator.toml comparator --corner tt` on 2026-12-21, which were not committed, its extraction read a threshold of -36 mV at tt.
-Averaging each A net's capacitances with its B counterpart's in that netlist took the threshold to 0, and most of the difference was clock coupling: about 8 fF of CK on OA against 1.6 fF on OB, and 3.3 fF on PB against none on PA.
-Mirrored halves with the shared nets in the channel's middle left +20 mV, because the long stubs that crossed the channel were routed one after the other and took different heights beside the clock's stubs.
-Giving each half its own tracks for the other half's nets, joined over the cell, brought the layout's own threshold to a few mV (Results).
+The latch is a band at the cell's foot, mirrored about its axis.
+Side A's half of the StrongARM (XXA, XNA, one finger of XCK, XPA, XSA, XSC) is one strip of single fingers (magic/lib/strip.tcl), nmos under pmos with the tracks between them, and its buffer with its NOR gate (XUNA, XQ3, XQ4, XUPA, XQ1, XQ2) another, outboard of it; side B's two strips are their mirror image, so every net of one half has the same wiring as its counterpart.
+Each strip's nets have tracks of their own, from the nmos row up CK, T, PA, DA, OB, an empty track and OA in the StrongARM's strip, so the clock keeps to the bottom track beside T and the empty track lowers the coupling of OA to OB, which the regeneration sees twice.
+Across the axis the halves' clock and tail tracks join straight, and OA and OB cross over each other, one on Metal2 and the other on Metal4.
+Between each side's two strips OA goes to the buffer, PA leaves upwards, and the NOR's output runs down to the bottom edge and in Metal4 over the latch to the other side's NOR.
+CK, Q and QB end on the bottom edge, where the flash's clock track and output lines meet them.
 
-The channel's wiring also sets the speed and the current.
-Each of OA and OB carries about 45 fF in the extraction against about 8 fF of devices, so the buffers and the latch's first phase, not the regeneration, take most of the decision time, and charging that wiring at every clock is most of the supply current above the preamp's 20 uA.
-The same wiring on PA and PB slows the preamp's recovery from the latch's kick, which leaves the threshold dependent on the last decision.
-In a working-tree run on 2026-12-21 (not committed) the threshold after a decision 30 mV away differed by 7 to 8 mV between the two senses at ff_hot on the extraction, against 1.1 to 1.3 mV on the schematic, and taking the capacitances of PA and PB out of the extracted netlist brought it to 0.5 mV.
-A compact latch with its own wiring, in place of the channel, is the next step for these rows.
+Over the latch stand the preamp and side A's load left of a routing channel (magic/lib/channel.tcl) and side B's load right of it.
+The preamp's quad stands in two common-centroid rows of diffpair_cc's order, each pairing the two devices that must match at the outer thresholds (XIA with XRB, XIB with XRA).
+Its ports' tracks run up to the top edge, where the flash's crossbar meets them, so INP and INN reach their gates by about 20 um of track.
+PA and PB rise from the latch either side of the VDD track on the axis, each with a VSS track on its other side over its length; VSS_B, side B's, is joined to VSS by the latch's rails.
+
+PA and PB must carry the same capacitance, because the latch's kick at the clock edge leaves them by the ratio of the kick to their capacitance.
+In a working-tree run of this layout on 2026-12-21, in which row 1 of the preamp started with XRA, PA carried 39.7 fF and PB 34.8 fF, and the layout's own threshold read 2.3 mV at ss_cold (an ngspice -b deck outside the benches on the extraction, with rail switches presetting the output latch); 5 fF added to PB in that netlist took it to 0.005 mV.
+With row 1 starting with XIB, so that PA and PB each lie next to the common source's bus in one row, and VSS_B run up to the top edge as VSS is, PA and PB carry 40.6 and 39.7 fF and the same deck reads 0.6 mV.
+
+Wiring capacitance of the nets, C extraction at tt (`signoff run` of a configuration holding the cell alone, `--only drawn`, 2026-12-21), for the channel layout of commit 2accb23 and this one:
+
+| net | channel layout | compact latch |
+|---|---|---|
+| OA, OB | 49.5, 50.4 fF | 14.2, 14.2 fF |
+| DA, DB | 21.2, 21.3 fF | 7.3, 7.3 fF |
+| T | 34.6 fF | 9.5 fF |
+| CK | 35.3 fF | 6.6 fF |
+| Q, QB | 44.0, 44.3 fF | 19.2, 19.1 fF |
+| INP, INN | 30.3, 36.2 fF | 7.3, 12.3 fF |
+| PA, PB | 26.5, 23.9 fF | 40.6, 39.7 fF |
+
+PA and PB carry more than in the channel layout, because they now run the channel's height from the latch at the foot to the preamp at the top; their time constant with the load, about 27 kOhm x 50 fF = 1.3 ns, sets how fast the preamp follows the input within the clock's low phase.
+The cell's area is 4,125 um2, against 6,202 um2 for the channel layout.
 
 The picture is build/blocks/comparator.gds drawn by `klayout -zz -r docs/picture.py` from the same working tree as the results.
 

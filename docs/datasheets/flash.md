@@ -31,7 +31,6 @@ It writes the schematic (build/spice/flash.spice, with the comparator's subcircu
 | ladder unit, rppd | 2 / 5.4 um, 14 in series with a dummy at each end (one res_array) |
 | bias diode | nmos 2 / 1 um, 5 fingers |
 
-X
 The thresholds need no matching of resistors to each other beyond the ladder's own, since every threshold is a ratio of units in one array.
 
 ## Hand calculations
@@ -44,20 +43,31 @@ The limit is +-10 mV.
 The single comparator's own threshold on its extraction (comparator.md) adds to each of them.
 
 Supply current.
-Seven comparators at about 65 to 75 uA each on the extraction at tt (comparator.md), the ladder's 58.5 uA and IREF's 10 uA give about 0.52 to 0.6 mA, against the limit of 0.6 mA.
+Seven comparators at about 45 to 48 uA each on the extraction at tt (comparator.md), the ladder's 58.5 uA and IREF's 10 uA give about 0.38 to 0.40 mA, against the limit of 0.6 mA.
 
 ## Layout
 
 The ladder, the diode and the seven comparators stand in a row with their tops aligned.
-Over them runs a crossbar of one Metal4 track for each shared net, and each terminal reaches its track by a Metal3 line straight up.
-The comparators' ports already end on their top edge, and the ladder's joints rise from its top row of Metal1 bars.
-The outputs' lines run on past the crossbar to the flash's top edge, where they are the ports T0 to T6 and TB0 to TB6.
+Over them runs a crossbar of one Metal4 track for each shared net, and each terminal reaches its track by a Metal3 line straight up: the comparators' input, reference, bias and supply ports end on their top edge, and the ladder's joints rise from its top row of Metal1 bars.
+Under the comparators runs the clock's track, and each comparator's CK, which ends on its bottom edge under the latch, reaches it by a Metal3 line straight down.
+The outputs' lines run on down past the clock's track to the flash's bottom edge, where they are the ports T0 to T6 and TB0 to TB6.
 The layout is flattened, as the OTA's is, because Magic's hierarchical GDS loses the pSD over the rppd bodies of a placed res_array.
 
 The crossbar's tracks run the flash's whole width, about 0.5 mm, so their order and spacing matter.
-From the comparators up they are CKQ, VDD, VSS, IREF, VQP, VQN, VREFP, the joints R1 to R13 and VREFN, 1 um apart.
-A first order put CKQ between IREF and VQP at the bus spacing of 0.3 um, and the clock's edge, coupled into the input and the joints, moved the top comparator's threshold by -12 mV at ss_cold in a working-tree run on 2026-12-21 (not committed).
-With the clock at the bottom behind the supplies the same run reads -1.0 to -1.6 mV at ss_cold for all seven.
+From the comparators up they are VSS, VQP, VDD, VQN, IREF, VREFP, the joints R1 to R13 and VREFN, 1 um apart: the inputs come first, for the shortest lines, each between two quiet tracks, and the clock is on the other side of the comparators altogether.
+An earlier floor plan ran the clock at the bottom of the crossbar behind the supplies; with CKQ between IREF and VQP at the bus spacing of 0.3 um, the clock's edge, coupled into the input and the joints, had moved the top comparator's threshold by -12 mV at ss_cold in a working-tree run on 2026-12-21 (not committed).
+
+Wiring capacitance of the flash's inputs and clock, C extraction at tt (`signoff run` of a configuration holding the comparator and the flash, `--only drawn`, 2026-12-21):
+
+| net | channel comparators, commit 2accb23 | compact latch |
+|---|---|---|
+| VQP | 276.5 fF | 104.5 fF |
+| VQN | 309.7 fF | 142.5 fF |
+| CKQ | 283.8 fF | 71.7 fF |
+
+With the devices, the clock input takes 165 fF on its extraction at tt (benches/clk_loads.sp), 453 fF before.
+VQN carries more than VQP: in each comparator INN's track lies beside the VSS track over its length, and in the crossbar VQN lies beside IREF.
+The flash's area is 48,722 um2, against 66,006 um2 with the channel comparators.
 
 The picture is build/blocks/flash.gds drawn by `klayout -zz -r docs/picture.py` from the same working tree as the results.
 

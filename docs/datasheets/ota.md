@@ -62,7 +62,7 @@ The blocks stand in two columns on either side of a routing channel, in which ea
 Each strap of a block reaches its track with a Metal4 stub, each MIM array with Metal5 stubs from its TopMetal2 strap and its Metal5 sheet, and the ports are labelled on the tracks' top ends (magic/lib/channel.tcl).
 The A-side capacitors stand beyond the left column and the B side beyond the right one.
 The supplies, the tail node, the first-stage branches and the outputs carry a branch's current, so their buses, straps, stubs and tracks are wider than the primitives' 0.3 um (fl::ota_widths).
-An earlier draw with 0.3 um everywhere lost about a seventh of ota1's supply current and moved its output common mode by about 50 mV at tt after extraction, in an operating point of benches/ota1.sp run by hand on that draw, which was not committed.
+An earlier draw with 0.3 um everywhere lost about a seventh of ota1's supply current and moved its output common mode by about 50 mV at tt after extraction, in an operating point of benches/ota1.sp run with ngspice -b outside the benches on that draw, which was not committed.
 
 ## Benches
 
@@ -73,7 +73,7 @@ The loads are bench elements and are not part of the cell.
 |---|---|---|
 | benches/ota1.sp, ota1_hd3.sp | 1 | mixer 1 kOhm differential, 10 pF cap_cmim behind 25 Ohm, seven extracted dac_unit_17p14u with both switches on (the balanced midpoint), a 60 uA sink, 100 kOhm to VCM; C1 10 pF; R2 10 kOhm and 0.2 pF |
 | benches/ota2.sp | 2 to 4 | 10 kOhm in, C2 of 1.35 pF and 3.78 pF (both ends), 10 kOhm out and 0.2 pF |
-| benches/ota5.sp | 5 | 10 kOhm in, C5 0.67 pF in series with Rpi 5.86 kOhm, the flash input as 7 x 20 fF |
+| benches/ota5.sp | 5 | 10 kOhm in, C5 0.67 pF in series with Rpi 5.86 kOhm, the flash input as 340 fF a side |
 | benches/ota1_noise.sp | none | open loop, outputs on 10 kOhm and 2 pF |
 | benches/ota1_gain.sp, ota2_gain.sp | none | open loop as the noise bench, for the DC loop-gain rows |
 
@@ -85,7 +85,7 @@ A DC servo through a 1 GH inductor holds the differential outputs at VCM for the
 A closed-loop bench whose output common mode misses VCM by more than the row's 30 mV ends after that figure, since its other analyses have nothing to measure.
 The ota1 benches (ota1.sp, ota1_hd3.sp) give Newton a starting point: the node voltages of the bench's operating point at the ss, tt and ff supplies, read off the C extraction at 6546ac9 and rounded to 10 mV.
 Without it the operating point failed Newton at two to five of the seven corners, depending on how the extraction numbered the nets in each build, and ngspice fell back to a transient that left the 1 GH servo unsettled; the supply current then read up to 1 % off, and in the CI run of 6546ac9 that transient failed at sf.
-With the starting point, the operating points of three CI builds (clean clones of 2503f74, 4d6a19a and 6546ac9), re-run by hand on 2026-12-21 with `ngspice -b` on each corner's run.sp of build/signoff/ota/spec/ota1 with its control block cut to the operating point, converged at all seven corners without the fallback and gave one supply current a corner, whatever the build.
+With the starting point, the operating points of three CI builds (clean clones of 2503f74, 4d6a19a and 6546ac9), re-run on 2026-12-21 with `ngspice -b` outside the benches on each corner's run.sp of build/signoff/ota/spec/ota1 with its control block cut to the operating point, converged at all seven corners without the fallback and gave one supply current a corner, whatever the build.
 The DC loop-gain rows take the OTA's open-loop gain at 1 kHz with its outputs on 10 kOhm, which is the loop gain under unity feedback; in the integrator the feedback factor falls towards DC, where the integrating capacitor opens.
 Zero-volt probes at OUTP and OUTN give the differential and the common-mode loop gain by Tian's method.
 tests/test_probe_method.py holds that code against an ideal loop whose loop gain is known: it agrees within 0.01 dB and 0.1 deg.
@@ -151,6 +151,9 @@ In that run the ota1 integrator bench (benches/ota1.sp) did not finish within it
 The cells' areas in that run are 154,530 um2 for ota1, 112,560 um2 for ota2 and 120,370 um2 for ota5; the MIM arrays with their dummy rings take most of it.
 ota2 meets its phase margin, current, common-mode and saturation rows after extraction; its gated crossover and its DC gain miss, the second because the sizing pass traded gain for phase margin and current.
 ota5 loses most of its phase margin in extraction, which still needs a look at the wiring capacitance on its first-stage outputs.
+The ota5 figures above load it with the flash's input as 7 x 20 fF a side.
+The bench now loads it with 340 fF a side, the limit of the flash_cin row of signoff/comparator.toml, which the extracted flash meets at every corner (docs/datasheets/flash.md).
+With that load, `signoff sim signoff/ota.toml ota5` on 2026-12-21, on the working tree that became commit eca0784, reads a crossover of 191.6 MHz at ff_hot (191.6 to 258.9 MHz), a phase margin of 25.5 deg at ss_cold, a CM step of 148 ns at ss_hot, 1.13 mA and margins of 3.9 mV (swing) and 59.4 mV (saturation), so the rows that miss still miss by about as much.
 The CM step rows miss for the reason given under the benches: the loop settles in nanoseconds to about a millivolt, and the rest creeps with the input common-mode network.
 
 The RC extraction at tt (`signoff sim signoff/ota.toml ota1 ota2 ota5 --corner tt -D extraction=rc` at 2503f74 on 2026-12-20) differs from the C extraction of the run above as the table shows, so the C figures are not a bound on the RC ones.
