@@ -1,6 +1,8 @@
 """The comparator and flash benches' own measurements, on ideal stand-ins of known threshold, delay, kick and current."""
 import math
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -10,6 +12,7 @@ from simrun import standin_config, standin_sim as sim
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "tests/fixtures/comparator_ideal.toml"
 STANDIN = ROOT / "tests/fixtures/comparator_ideal.spice"
+CURRENT_PRESET = ROOT / "tests/faults/comparator_current_preset.patch"
 
 # bisection steps of the benches
 COMPARATOR_STEP_MV = 96 / 2**12
@@ -34,6 +37,17 @@ def standin(folder, **defaults):
     return standin_config(folder, text, CONFIG, "tests/fixtures/comparator_ideal.spice")
 
 
+def with_patched_bench(config, patch):
+    """The configuration with its comparator bench replaced by a copy that the patch changes."""
+    folder = Path(config).parent / "patched"
+    (folder / "benches").mkdir(parents=True)
+    shutil.copy(ROOT / "benches/comparator.sp", folder / "benches")
+    subprocess.run(["patch", "-s", "-p1", "-d", str(folder), "-i", str(patch)], check=True)
+    text = Path(config).read_text()
+    copy = text.replace('deck = "benches/comparator.sp"', f'deck = "{folder / "benches/comparator.sp"}"')
+    assert copy != text
+    Path(config).write_text(copy)
+    return config
 
 
 def ran(stdout, bench):
@@ -92,6 +106,41 @@ def test_q_that_never_rises_gives_no_decision_time(tmp_path):
     assert "vos_mv" not in figures
     assert code == 1
     assert rows["comp_decision_2mv"] == "not measured"
+
+
+# --- comparator.sp: output latch preset ---
+
+# The stand-in's Q and QB have 1 kOhm behind them, so the old preset's 1 mA
+# would take Q to -1 V and QB to VDD + 1 V.
+def test_current_preset_is_refused(tmp_path):
+    config = with_patched_bench(standin(tmp_path), CURRENT_PRESET)
+    code, figures, rows, stdout, log = sim(config, "comparator", tmp_path / "out")
+    assert ran(stdout, "comparator"), stdout
+    assert "comparator: Q left the rails during the preset, -1000 to" in log
+    assert "comparator: QB left the rails during the preset" in log
+    assert "tdec2_ns" not in figures and "tdec01_ns" not in figures
+    assert rows["comp_decision_2mv"] == "not measured"
+    assert code == 1
+
+
+def test_switch_preset_keeps_the_rails(tmp_path):
+    code, figures, rows, stdout, log = sim(standin(tmp_path), "comparator", tmp_path / "out")
+    assert ran(stdout, "comparator"), stdout
+    assert "left the rails" not in log
+    assert rows["comp_decision_2mv"].startswith("met")
+    assert rows["comp_decision_01mv"].startswith("met")
+    assert code == 0
+
+
+# Q's levels moved 60 mV past a rail fail, 40 mV pass (the bench allows 50).
+@pytest.mark.parametrize("shift_mv, refused", [(-60, True), (-40, False), (60, True), (40, False)])
+def test_rails_limit(tmp_path, shift_mv, refused):
+    code, figures, rows, stdout, log = sim(standin(tmp_path, qshift=f"{shift_mv}m"), "comparator", tmp_path / "out")
+    assert ran(stdout, "comparator"), stdout
+    assert ("comparator: Q left the rails" in log) == refused
+    assert "QB left the rails" not in log
+    assert ("tdec2_ns" in figures) != refused
+    assert code == (1 if refused else 0)
 
 
 # --- comparator_kick.sp ---
