@@ -137,12 +137,13 @@ proc fl::comparator_mirror {} {
             PA PB OA OB OB OA DA DB SA SB Q QB QB Q M1 M2}
 }
 
-# Tracks of the strips from the nmos row up.  The clock keeps to the
-# bottom track beside T, away from OA and OB, and an empty track stands
-# between OB and OA, whose coupling the regeneration sees twice.
-proc fl::comparator_strip_opts {} {
+# Tracks of the strips from the nmos row up; "in" is the net on the latch
+# input's gate (PA).  The clock keeps to the bottom track beside T, away
+# from OA and OB, and an empty track stands between OB and OA, whose
+# coupling the regeneration sees twice.
+proc fl::comparator_strip_opts {in} {
     return [list \
-        [dict create tracks {CK T PA DA OB - OA} exits {CK right T right OB right OA {left right} PA left}] \
+        [dict create tracks [list CK T $in DA OB - OA] exits [list CK right T right OB right OA {left right} $in left]] \
         [dict create tracks {SA M1 Q QB OA} exits {OA right Q right QB right}]]
 }
 
@@ -156,7 +157,12 @@ proc fl::comparator_strip_opts {} {
 # {box terms ports drawn}.
 proc fl::comparator_latch {name p build xvdd} {
     lassign [fl::comparator_halves $p] d1 d2
-    lassign [fl::comparator_strip_opts] o1 o2
+    # The latch inputs' nets come from the device list, so that a fault
+    # that rewires them is drawn as it reads.
+    set all [fl::device_dict [fl::comparator_devices $p]]
+    set ina [lindex [dict get $all XNA] 1 1]
+    set inb [lindex [dict get $all XNB] 1 1]
+    lassign [fl::comparator_strip_opts $ina] o1 o2
     set h 0.0
     foreach d [list $d1 $d2] o [list $o1 $o2] k {1 2} {
         set h [expr {max($h, [fl::strip_cell ${name}_s$k $d {} $build [dict replace $o measure 1]])}]
@@ -203,7 +209,8 @@ proc fl::comparator_latch {name p build xvdd} {
     # Track heights.
     set n1 [dict get $s1 nets]
     set n2 [dict get $s2 nets]
-    foreach net {CK T OB OA PA} { set y1($net) [lindex [dict get $n1 $net] 0] }
+    foreach net {CK T OB OA} { set y1($net) [lindex [dict get $n1 $net] 0] }
+    set y1(PA) [lindex [dict get $n1 $ina] 0]
     foreach net {OA Q QB} { set y2($net) [lindex [dict get $n2 $net] 0] }
     set bw [fl::r wire]
     set hw [expr {$bw / 2.0}]
@@ -278,7 +285,7 @@ proc fl::comparator_latch {name p build xvdd} {
         fl::ch_via $xv [expr {$tw / 2.0}] 1 3
         fl::wire metal3 $xv [expr {$tw / 2.0}] $xv $h $bw
         lappend terms [dict create net [expr {$s > 0 ? "VSS" : "VSS_B"}] kind strap x $xv s0 $h s1 $h y $h lo $h hi $h]
-        lappend terms [dict create net [expr {$s > 0 ? "PA" : "PB"}] kind strap x [expr {$s * $xpa}] s0 $h s1 $h y $h lo $h hi $h]
+        lappend terms [dict create net [expr {$s > 0 ? $ina : $inb}] kind strap x [expr {$s * $xpa}] s0 $h s1 $h y $h lo $h hi $h]
     }
     set yv [expr {$h - $tw / 2.0}]
     fl::ch_via $xvdd $yv 1 3
