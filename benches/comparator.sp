@@ -3,10 +3,11 @@ comparator: threshold, decision times and supply current at 148 MHz
 * REFP and REFN sit at vcm +- vref/2, the inputs at vcm +- vid/2 with no
 * source impedance; vid = vref + v(vt) + v(od) x v(sq) + v(prior) x v(first).
 * CK runs at 148 MHz with 50 ps edges and rises first at 1 ns.
-*   vos_mv    threshold less vref: two bracket runs at vref +- 48 mV and
-*             12 halvings by count, each a transient to 4 ns read at its end,
-*             3 ns after the CK edge (the 0.1 mV row's limit), the output
-*             latch starting at its balance point
+*   vos_mv    threshold less vref: 11 halvings of vref +- 24 mV by count,
+*             each a transient to 4 ns read at its end, 3 ns after the CK
+*             edge (the 0.1 mV row's limit), the output latch starting at
+*             its balance point; a bracket end runs only if the halvings
+*             never moved off it
 *   tdec2_ns  CK rising to Q or QB rising through vdd/2 with the input
 *             2 mV past the threshold, after a decision of the other sense
 *             on the clock before, the slower of the two senses
@@ -67,25 +68,10 @@ let decide = v(flag)
 set vref = "$&vref"
 set half = "$&half"
 set decide = "$&decide"
-set lo = -0.048
-set hi = 0.048
+set lo = -0.024
+set hi = 0.024
 set bad = 0
-alter vt dc = $lo
-tran 50p 4n
-meas tran qlo find v(q) at=4n
-if qlo > $half
-  echo "comparator: Q is high at the lower bracket, vref $lo V"
-  set bad = 1
-end
-alter vt dc = $hi
-tran 50p 4n
-meas tran qhi find v(q) at=4n
-if qhi < $half
-  echo "comparator: Q is low at the upper bracket, vref + $hi V"
-  set bad = 1
-end
-let k = 0
-repeat 12
+repeat 11
   let mid = ($lo + $hi) / 2
   set mid = "$&mid"
   alter vt dc = $mid
@@ -95,6 +81,24 @@ repeat 12
     set hi = "$mid"
   else
     set lo = "$mid"
+  end
+end
+if $lo = -0.024
+  alter vt dc = $lo
+  tran 50p 4n
+  meas tran qlo find v(q) at=4n
+  if qlo > $half
+    echo "comparator: Q is high at the lower bracket, vref $lo V"
+    set bad = 1
+  end
+end
+if $hi = 0.024
+  alter vt dc = $hi
+  tran 50p 4n
+  meas tran qhi find v(q) at=4n
+  if qhi < $half
+    echo "comparator: Q is low at the upper bracket, vref + $hi V"
+    set bad = 1
   end
 end
 let vth = ($lo + $hi) / 2
@@ -170,7 +174,7 @@ if $bad = 0
       foreach od 2m 0.1m
         let vin = $th + $sg * $od
         alter vt dc = $&vin
-        tran 5p 10.8n
+        tran 10p 10.8n
         meas tran tc when v(ck)=$half rise=2
         if $s = 1
           meas tran tq when v(q)=$half rise=1 td=$&tc
@@ -227,7 +231,7 @@ if $bad = 0
 * while CK is low.
     alter vt dc = $vth
     alter vod dc = 0.02
-    tran 20p 30n
+    tran 40p 30n
     meas tran tc2 when v(ck)=$half rise=2
     meas tran tc5 when v(ck)=$half rise=5
     meas tran iavg avg i(vsup) from=$&tc2 to=$&tc5

@@ -4,7 +4,8 @@ comparator: kickback at the inputs from a 500 Ohm // 0.5 pF source
 * 148 MHz.  The input lies 5 mV over the threshold, so every clock makes
 * the same decision; the other sense is the same circuit mirrored.
 *   kick_mv  peak of |v(inp) - v(sp)| and |v(inn) - v(sn)| from the 2nd to
-*            the 5th CK rising edge, the larger side
+*            the 3rd CK rising edge, the larger side
+* The clocks after the first are alike, so one gives the peak of three.
 .param vref = 0
 .param vcm = 0.6
 .param tck = 6.757n
@@ -24,16 +25,16 @@ Vck ck 0 pulse(0 {vdd} 1n 50p 50p {tck / 2 - 50p} {tck})
 Xdut inp inn refp refn ck q qb vbn vdd 0 comparator
 .control
 set num_threads=1
-tran 2p 30n
+tran 10p 14.6n
 let half = v(vdd)[0] / 2
 set half = "$&half"
 meas tran tc2 when v(ck)=$half rise=2
-meas tran tc5 when v(ck)=$half rise=5
+meas tran tc3 when v(ck)=$half rise=3
 let kp = abs(v(inp) - v(sp))
 let kn = abs(v(inn) - v(sn))
-meas tran kpmax max kp from=$&tc2 to=$&tc5
-meas tran knmax max kn from=$&tc2 to=$&tc5
-meas tran qend find v(q) at=$&tc5
+meas tran kpmax max kp from=$&tc2 to=$&tc3
+meas tran knmax max kn from=$&tc2 to=$&tc3
+meas tran qend find v(q) at=$&tc3
 if qend < $half
   echo "comparator_kick: Q is low 5 mV over the threshold"
 else

@@ -15,7 +15,7 @@ STANDIN = ROOT / "tests/fixtures/comparator_ideal.spice"
 CURRENT_PRESET = ROOT / "tests/faults/comparator_current_preset.patch"
 
 # bisection steps of the benches
-COMPARATOR_STEP_MV = 96 / 2**12
+COMPARATOR_STEP_MV = 48 / 2**11
 FLASH_STEP_MV = 20 / 2**7
 
 # stand-in values, as in tests/fixtures/comparator_ideal.spice
@@ -65,7 +65,7 @@ def test_threshold_inside_the_bracket(tmp_path, vos_mv):
     assert figures["vos_mv"] == pytest.approx(vos_mv, abs=COMPARATOR_STEP_MV * 1.1)
 
 
-@pytest.mark.parametrize("vos_mv, side", [(49, "low at the upper"), (-49, "high at the lower")])
+@pytest.mark.parametrize("vos_mv, side", [(25, "low at the upper"), (-25, "high at the lower")])
 def test_threshold_past_the_bracket_gives_no_figure(tmp_path, vos_mv, side):
     code, figures, rows, stdout, log = sim(standin(tmp_path, vos=f"{vos_mv}m"), "comparator", tmp_path / "out")
     assert f"Q is {side} bracket" in log
@@ -149,7 +149,7 @@ def test_rails_limit(tmp_path, shift_mv, refused):
 # a capacitor of kickp (kickn) from CK into INP (INN), a step of
 # I = C x VDD / 50 ps for 50 ps.  Into 500 Ohm // 0.5 pF the peak is
 # I x R x (1 - exp(-50 ps / 250 ps)).  The pulses are 13 time constants
-# apart, and the 2 ps step leaves a trapezoidal error under 1e-5, so 1 %
+# apart, and the 10 ps step leaves a trapezoidal error under 2e-4, so 1 %
 # covers the rest.
 def kick_mv(farads):
     rise, resistance, capacitance = 50e-12, 500, 0.5e-12
