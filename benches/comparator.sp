@@ -21,7 +21,7 @@ comparator: threshold, decision times and supply current at 148 MHz
 * sense on the CK edge at 1 ns (the input 10 mV the other way until 2.5 ns)
 * and measure the edge at 7.76 ns.  Switches alone would save that clock,
 * but they leave the StrongARM's tail at its DC level, which made the 2 mV
-* decision 0.2 ns slow at ss_cold.  Switches to the rails hold Q and QB
+* decision 0.15 ns slow at ss_cold.  Switches to the rails hold Q and QB
 * until 4.95 ns all the same, so that the latch's own swing from its
 * balance point (100 mV under ground) stays out of the preset.  The
 * threshold moves with the last decision by tenths of a mV, so each sense

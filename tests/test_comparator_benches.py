@@ -123,7 +123,7 @@ def test_current_preset_is_refused(tmp_path):
     assert code == 1
 
 
-def test_switch_preset_keeps_the_rails(tmp_path):
+def test_preset_keeps_the_rails(tmp_path):
     code, figures, rows, stdout, log = sim(standin(tmp_path), "comparator", tmp_path / "out")
     assert ran(stdout, "comparator"), stdout
     assert "left the rails" not in log

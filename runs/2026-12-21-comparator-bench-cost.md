@@ -157,6 +157,8 @@ Each bench's `minutes` in signoff/comparator.toml is at least five times its slo
 | comparator_kick | 6.0 s | 2 | 1 |
 | flash | 75 s | 15 | 7 |
 
-## Not run
+## Faults
 
-The two faults of signoff/comparator.toml (preamp_bypassed on the kickback row, comp_pair_missized on the flash's thresholds) were not run on the changed benches.
+`signoff run signoff/comparator.toml --only faults` on commit 4ab4028 passed both faults in 404 s.
+Under preamp_bypassed the kickback row read 8.37 to 9.27 mV against its limit of 3 mV, and under comp_pair_missized thr_ok read 0 at every corner.
+The whole sign-off of signoff/comparator.toml was not run.
