@@ -149,7 +149,7 @@ The comparator bench as a whole costs more than before, because its decision run
 
 ## Time-outs
 
-Each bench's `minutes` in signoff/comparator.toml is at least five times its slowest run above.
+Each bench's `minutes` in signoff/comparator.toml is at least five times its slowest run at c5f5c44.
 
 | bench | slowest run | minutes before | minutes after |
 |---|---|---|---|
