@@ -109,7 +109,7 @@ if $bad = 0
 end
 
 * Decision times, for each sense: the threshold after a decision of the
-* other sense by 8 halvings of vth +- 3 mV, each run read 3 ns after the
+* other sense by 9 halvings of vth +- 6 mV, each run read 3 ns after the
 * second CK edge, then one run at 2 mV and one at 0.1 mV past it.  The
 * bracket ends run only if the halvings never moved off them.  pset = 1
 * holds Q low.
@@ -124,13 +124,13 @@ if $bad = 0
       let prior = -0.01 * $sg
       alter vprior dc = $&prior
       alter vpreset dc = $sg
-      let lo = $vth - 0.003
-      let hi = $vth + 0.003
+      let lo = $vth - 0.006
+      let hi = $vth + 0.006
       set lo = "$&lo"
       set hi = "$&hi"
       set lo0 = "$lo"
       set hi0 = "$hi"
-      repeat 8
+      repeat 9
         let mid = ($lo + $hi) / 2
         set mid = "$&mid"
         alter vt dc = $mid
@@ -151,7 +151,7 @@ if $bad = 0
         let tread = tc + 3n
         meas tran qmid find v(q) at=$&tread
         if qmid > $half
-          echo "comparator: Q is high at vth - 3 mV after a decision of the other sense"
+          echo "comparator: Q is high at vth - 6 mV after a decision of the other sense"
           set bad = 1
         end
       end
@@ -162,7 +162,7 @@ if $bad = 0
         let tread = tc + 3n
         meas tran qmid find v(q) at=$&tread
         if qmid < $half
-          echo "comparator: Q is low at vth + 3 mV after a decision of the other sense"
+          echo "comparator: Q is low at vth + 6 mV after a decision of the other sense"
           set bad = 1
         end
       end

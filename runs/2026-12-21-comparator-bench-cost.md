@@ -162,3 +162,9 @@ Each bench's `minutes` in signoff/comparator.toml is at least five times its slo
 `signoff run signoff/comparator.toml --only faults` on commit 4ab4028 passed both faults in 404 s.
 Under preamp_bypassed the kickback row read 8.37 to 9.27 mV against its limit of 3 mV, and under comp_pair_missized thr_ok read 0 at every corner.
 The whole sign-off of signoff/comparator.toml was not run.
+
+## Bracket after the compact latch
+
+The runs above used the channel-drawn comparator of commit 2accb23.
+On the compact latch (the layout of commit 307c535) the bench's balance threshold at ff_hot, middle threshold, read -3.0 mV while both senses' thresholds after a decision of the other sense lay above -0.02 mV, outside the bracket of 3 mV, so the bench refused the decision rows there (`signoff run signoff/comparator.toml` on 2026-12-21 at commit cfe6f43, which merged faef08a).
+The bracket is now 6 mV either side in 9 halvings, the same step of 0.023 mV.
