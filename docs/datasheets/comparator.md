@@ -127,36 +127,49 @@ The picture is build/blocks/comparator.gds drawn by `klayout -zz -r docs/picture
 
 | bench | what it measures |
 |---|---|
-| benches/comparator.sp | threshold by bisection (two bracket runs at +-48 mV and 12 halvings by count, each from a fresh operating point), decision times at 2 mV and 0.1 mV past that threshold with the output latch set the other way before the edge, mean supply current at 148 MHz with the decision toggling |
-| benches/comparator_kick.sp | peak deviation of each input from its source (500 Ohm with 0.5 pF) over three clocks, 5 mV over the threshold |
+| benches/comparator.sp | threshold by bisection (11 halvings of +-24 mV by count, each from a fresh operating point, the output latch at its balance point); for each sense the threshold after a decision of the other sense on the clock before (9 halvings of that threshold +-6 mV), then the decision times at 2 mV and 0.1 mV past it; mean supply current at 148 MHz with the decision toggling |
+| benches/comparator_kick.sp | peak deviation of each input from its source (500 Ohm with 0.5 pF) over one clock, 5 mV over the threshold |
 
 Both benches bias the tail from a diode like the flash's (5 fingers of 2/1 um on 10 uA) and drive CK at 148 MHz with 50 ps edges.
+The decision runs set the output latch as the circuit does, by a decision of the other sense with the input 10 mV the other way at the first clock edge, and measure the second edge; switches hold Q and QB at the rails until shortly before it, and the bench refuses a run in which Q or QB leaves the rails by more than 50 mV before the measured edge.
+A preset by switches alone leaves the latch's tail at its DC level at the edge and reads the decision about 0.15 ns slow; the former preset by 1 mA sources drove Q and QB outside the rails (runs/2026-12-21-comparator-bench-cost.md).
 The rows run at the middle and the top threshold (vref 0 and 0.514 V), and the offset row runs 60 fixed seeds at tt with the decision times left out (decide = 0).
-tests/test_comparator_benches.py holds each bench's measurement code against ideal stand-ins of known threshold, delay, kick and current.
+tests/test_comparator_benches.py holds each bench's measurement code against ideal stand-ins of known threshold, delay, kick and current, and a copy of the bench with the former preset (tests/faults/comparator_current_preset.patch) must be refused.
 
 ## Results
 
-The figures below come from `signoff run signoff/comparator.toml` on 2026-12-21, on the working tree whose product files (generators, benches, configuration) are those of commit 19bcc87; `.ci/run` in a clean clone of 4d6a19a, 2026-12-21, printed the same figures.
+The figures below come from `signoff run signoff/comparator.toml` on 2026-12-21 on the product files of commit e830c8a.
 They are simulations of the C extraction of the layout, at the 7 corners of the leaf blocks and at the middle and the top threshold (vref 0 and 0.514 V).
+DRC, LVS and extraction pass for the comparator and the flash, and every row is met.
 
 | row | limit | result | worst at |
 |---|---|---|---|
-| offset sigma, 60 fixed seeds at tt | <= 8 mV | 4.75 mV (mean -1.8 mV) | tt |
-| kickback, peak a side | <= 3 mV | 1.16 to 1.45 mV | fs, vref 0.514 |
-| decision at 2 mV | <= 1.2 ns | 0.48 to 1.91 ns, missed at ss_cold and ss_hot | ss_cold, vref 0.514 |
-| decision at 0.1 mV | <= 3.0 ns | 0.58 to 2.44 ns | ss_cold, vref 0.514 |
-| supply current at 148 MHz | <= 60 uA | 60.2 to 83.7 uA, missed at every corner | ff_hot, vref 0.514 |
+| offset sigma, 60 fixed seeds at tt | <= 8 mV | 4.95 mV (mean 1.4 mV) | tt |
+| kickback, peak a side | <= 3 mV | 0.77 to 1.73 mV | ff_cold, vref 0.514 |
+| decision at 2 mV | <= 1.2 ns | 0.25 to 0.96 ns | ss_cold, vref 0.514 |
+| decision at 0.1 mV | <= 3.0 ns | 0.33 to 1.57 ns | ss_cold, vref 0.514 |
+| supply current at 148 MHz | <= 60 uA | 38.8 to 55.3 uA | ff_hot, vref 0.514 |
 
-The layout's own threshold, with no mismatch, is -1.2 to -6.3 mV over the corners (the bench's vos_mv at each corner).
-The offset sigma of 4.75 mV agrees with the hand calculation of 4.6 mV.
-The decision time misses at the slow corners and the supply current everywhere, both because of the channel's wiring on the latch's nodes (Layout); signoff/pending holds both rows.
+| corner | own threshold, middle and top | after a decision, senses 1 and 2 (top) | decision at 2 mV, middle and top | supply current, top |
+|---|---|---|---|---|
+| tt | 0.88, 0.95 mV | 1.57, 0.21 mV | 0.404, 0.417 ns | 47.9 uA |
+| ss_hot | 0.79, 0.79 mV | 1.48, -0.05 mV | 0.750, 0.796 ns | 44.1 uA |
+| ss_cold | 0.55, 0.60 mV | 1.15, -0.19 mV | 0.886, 0.963 ns | 41.6 uA |
+| ff_cold | 1.09, -0.86 mV | 1.48, 0.37 mV | 0.251, 0.257 ns | 51.5 uA |
+| ff_hot | -3.01, -1.72 mV | 2.06, 0.63 mV | 0.265, 0.270 ns | 55.3 uA |
+| sf | 0.86, 0.95 mV | 1.55, 0.16 mV | 0.404, 0.417 ns | 47.4 uA |
+| fs | 0.88, 0.97 mV | 1.57, 0.21 mV | 0.405, 0.417 ns | 48.3 uA |
 
-The cell's area in the same run is 6,202 um2.
+The offset sigma of 4.95 mV agrees with the hand calculation of 4.7 mV.
+The threshold moves by 1.3 to 1.6 mV with the sense of the last decision, and at ff_hot the first edge from the operating point reads 2 to 5 mV under the thresholds after a decision.
+The 2 mV decision time at ss_cold, 0.96 ns, is the latch's first phase, its regeneration, the buffer and the NOR latch (runs/2026-12-21-comparator-latch-sizing.md); the regeneration's part, the difference of the two decision rows, is 0.14 to 0.15 ns at tt, three time constants of 47 to 50 ps, twice the hand calculation's 24 ps. The hand calculation takes gm at the balance point with CK held high (OA = OB = 0.58 V); in a decision the latch regenerates while OA and OB are still near VDD, where the pmos pair conducts little.
+The supply current at tt, 45 to 48 uA, is above the hand calculation's 37 uA by the crossover current and junctions that the estimate leaves out, as it was for the channel layout (70 uA measured against 47 estimated).
+The channel layout of commit 2accb23 missed the 2 mV decision at ss_cold and ss_hot (1.91 ns at ss_cold on the former preset) and the supply current at every corner (60.2 to 83.7 uA).
 
 ## Faults
 
 | fault | what the patch does | caught by, in the same run |
 |---|---|---|
-| preamp_bypassed | the latch's gates take INN and INP in place of PA and PB, so the preamp (still drawn) is out of the signal path | kickback, 8.4 to 9.3 mV at every corner |
+| preamp_bypassed | the latch's gates take INN and INP in place of PA and PB, so the preamp (still drawn) is out of the signal path | kickback, 6.8 to 12.0 mV at every corner |
 | comp_pair_missized | comparator 6 of the flash with its signal pair four times as wide (flash.md) | the flash's threshold row, 0 at every corner |
 

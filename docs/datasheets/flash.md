@@ -80,28 +80,21 @@ For the threshold row it checks each comparator, from the outermost inwards, at 
 The row's figure is 1 when all seven pass, and the check stops at the first comparator that fails.
 With full = 1 it also finds each threshold by bisection between those two points (7 halvings, 0.16 mV), which the results below quote; a single corner of that form takes about 8 minutes of ngspice on the extraction, too long for CI at seven corners.
 The supply row toggles the input between -0.6 and +0.6 V at every clock, so every comparator decides anew each time, and sums the currents of VDD, VREFP and IREF's source over two clocks.
+benches/flash_cin.sp holds CKQ low, so that the preamps track the input, drives VQP and VQN with 0.5 V of opposite AC at 100 MHz about the inputs 0, +0.3 and +0.6 V, and prints the largest capacitance of a side, the imaginary part of its source's current over 2 pi f x 0.5 V.
 
 ## Results
 
-The figures below come from `signoff run signoff/comparator.toml` on 2026-12-21, on the working tree whose product files are those of commit 19bcc87 (`.ci/run` in a clean clone of 4d6a19a, 2026-12-21, printed the same figures), on the C extraction at the 7 corners of the leaf blocks.
+The figures below come from `signoff run signoff/comparator.toml` on 2026-12-21 on the product files of commit e830c8a, on the C extraction at the 7 corners of the leaf blocks.
 
 | row | limit | result | worst at |
 |---|---|---|---|
 | each threshold within 10 mV of nominal, no mismatch | 1 | 1 at every corner | |
-| supply current at 148 MHz, ladder and IREF included | <= 0.6 mA | 0.414 to 0.618 mA, missed at ff_hot and ff_cold | ff_hot |
+| supply current at 148 MHz, ladder and IREF included | <= 0.6 mA | 0.351 to 0.438 mA | ff_hot |
+| input capacitance a side, differential drive at 100 MHz, CKQ low | <= 340 fF | 235 to 309 fF | ss_hot |
 
-The full form (`signoff sim signoff/comparator.toml flash --corner CORNER --at full=1`) finds each threshold's error by bisection, at four corners.
-The ss_cold run was made on the same working tree as the results; tt, ss_hot and ff_hot on commit 19bcc87 on 2026-12-21.
+The input capacitance row holds the load that benches/ota5.sp puts on ota5 for the flash (340 fF a side); its bench reads each side at the inputs 0, +0.3 and +0.6 V, and the largest is on VQP at +0.6 V, where the preamps' input devices on VQP carry the most current.
+With the channel comparators the supply current read 0.414 to 0.618 mA and missed at ff_hot and ff_cold.
 
-| corner | threshold errors of comparators 0 to 6, mV |
-|---|---|
-| tt | -3.36, -3.83, -3.98, -2.89, -2.58, -2.58, -2.89 |
-| ss_hot | -2.42, -2.89, -3.05, -2.11, -1.49, -1.80, -2.42 |
-| ss_cold | -1.02, -1.33, -1.64, -1.17, -1.02, -1.02, -1.49 |
-| ff_hot | -6.33, -6.80, -6.95, -5.55, -5.55, -5.39, -5.86 |
+FULLFORM
 
-All seven move together with the corner, as the single comparator's own threshold does (-1.2 mV at ss_cold to -6.3 mV at ff_hot, comparator.md), so the layout of the comparator, not the ladder, sets most of the error.
-The supply current misses at the fast corners with the comparators' own current (comparator.md); signoff/pending holds the row.
-The fault comp_pair_missized (tests/faults/comp_pair_missized.patch) draws comparator 6 with its signal pair four times as wide, which moves its threshold by about -122 mV on the schematic, and the threshold row catches it in the same run.
-The flash's area is 66,006 um2, most of it the seven comparators' routing channels.
-
+The fault comp_pair_missized (tests/faults/comp_pair_missized.patch) draws comparator 6 with its signal pair four times as wide, which moves its threshold by about -122 mV on the schematic, and the threshold row catches it in the same run (0 at every corner).
