@@ -1,4 +1,5 @@
-"""The gates, dff, dac_drive and adcsf_clk_duty benches' own measurements, on ideal stand-ins of known delays."""
+"""The gates, dff, dac_drive, adcsf_clk and adcsf_clk_duty benches' own measurements, on ideal stand-ins of known delays."""
+import importlib.util
 import math
 import re
 from pathlib import Path
@@ -26,6 +27,11 @@ T2_592MHZ = 1 / 592e6
 # bench's 60 fF of wiring, one dac_unit_17p14u (10 fF) and four
 # dac_unit_8p57u (5 fF each).
 SWITCH_GATE_F = 10e-15 + 60e-15 + 10e-15 + 4 * 5e-15
+
+# benches/adcsf_clk_duty.py, for its own functions
+spec = importlib.util.spec_from_file_location("adcsf_clk_duty", ROOT / "benches/adcsf_clk_duty.py")
+duty_script = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(duty_script)
 
 
 def standin(folder, **cells):
@@ -156,8 +162,11 @@ def test_skew_duty_and_current(tmp_path, tcq, tckd, tckqr, tckqf):
     assert figures["ckq_duty_pct"] == pytest.approx(duty_pct, abs=0.001)
     assert figures["idd_ma"] == pytest.approx(VDD / 9.6e3 * 1e3, rel=1e-4)
     assert figures["rst_edge"] == 1
-    assert figures["toggle_ok"] == 1
+    assert "toggle_ok" not in figures
 
+
+# The reset and the current are rows at 50 % duty only, so the runs at the
+# other duty cycles end before the second release and print neither.
 
 # The stand-in's CKQ does not depend on CLK2X's duty cycle, so the figures
 # must not either, at the duty cycles of the bench's rows.
@@ -168,7 +177,7 @@ def test_skew_and_duty_over_the_clock_duty(tmp_path, duty):
     assert ran(stdout, "adcsf_clk_duty"), stdout
     assert figures["skew_ps"] == pytest.approx(60, abs=PRINTED_PS)
     assert figures["ckq_duty_pct"] == pytest.approx((T2 + 60e-12) / (2 * T2) * 100, abs=0.001)
-    assert figures["rst_edge"] == 1
+    assert "rst_edge" not in figures and "idd_ma" not in figures
 
 
 # --- adcsf_clk_duty.sp: reset alignment ---
@@ -198,10 +207,72 @@ def test_divider_toggles_at_592mhz(tmp_path):
 
 
 # The divider stops after the first of the four CKQ periods that the
-# bench checks.
+# bench checks, which start at the first CLK2X edge after RST falls.
 def test_divider_that_stops_fails_the_toggle(tmp_path):
-    stop = 1e-9 + 12 * T2_592MHZ
+    stop = 1e-9 + 4 * T2_592MHZ
     config = standin(tmp_path, adcsf_clk={"stop": f"{stop * 1e9:.3f}n"})
     code, figures, rows, stdout, log = sim(config, "adcsf_clk_duty", tmp_path / "out", at="fclk=592e6")
     assert re.search(r"^toggle_ok = 0$", log, re.M)
     assert rows["clk_toggle"].startswith("missed")
+
+
+# --- adcsf_clk_duty.py: the flash's clock load ---
+
+# The stand-in flash is a capacitor on CKQ, so the charge that
+# benches/clk_loads.sp reads is its value, and the duty deck gets it.  The
+# reading is 0.9 % high on an ideal capacitor: the trapezoidal steps ring
+# at the corners of the source's ramp.
+def test_flash_load_reaches_the_duty_deck(tmp_path):
+    code, figures, rows, stdout, log = sim(standin(tmp_path, flash={"c": "300f"}), "adcsf_clk_duty", tmp_path / "out")
+    assert ran(stdout, "adcsf_clk_duty"), stdout
+    assert figures["flash_ff"] == pytest.approx(300, rel=0.01)
+    decks = list((tmp_path / "out/spec/adcsf_clk_duty").glob("tt*/duty/run.sp"))
+    assert len(decks) == 1
+    cflash = re.search(r"^\.param cflash=(\S+)f$", decks[0].read_text(), re.M)
+    assert cflash and float(cflash[1]) == figures["flash_ff"]
+
+
+@pytest.mark.parametrize("log", ["", "flash_ff = 0\n", "flash_ff = -3.2\n", "drive_ff = 174\n", "flash_ff = nan\n",
+                                 "flash_ff = 45x3\n"],
+                         ids=["no log", "no charge", "negative", "missing", "not a number", "garbled"])
+def test_flash_load_that_is_missing_or_wrong_fails(log):
+    with pytest.raises(duty_script.Failed):
+        duty_script.flash_ff(log)
+
+
+def test_flash_load_just_above_zero_is_taken():
+    assert duty_script.flash_ff("flash_ff = 0.001\ndrive_ff = 174\n") == 0.001
+
+
+# --- adcsf_clk.sp: matched delay ---
+
+def crossings(log, name):
+    """The times that the measure name found, in order."""
+    return [float(m) for m in re.findall(rf"^{name}\s+=\s+(\S+)", log, re.M)]
+
+
+# CKQ rises tcq + tckqr after a CLK2X edge and CKD tckd after the next, so
+# the CKQ edges that the bench pairs are exact; each switch gate reaches
+# 50 % ln 2 x R x C after CKD within a time step (20 ps), as the stand-in's
+# switches act at ngspice's time points.  The cases aim the matched delay
+# 10 ps past each limit and in between; the steps moved it by 2 to 6 ps.
+@pytest.mark.parametrize("dly, status", [(-17.1, "missed"), (12.9, "met"), (42.9, "missed")])
+def test_matched_delay(tmp_path, dly, status):
+    gate = math.log(2) * 1000 * SWITCH_GATE_F
+    tckd = dly * 1e-12 + 200e-12 + 300e-12 - gate
+    config = standin(tmp_path, adcsf_clk={"tcq": "200p", "tckd": f"{tckd * 1e12:.3f}p", "tckqr": "300p", "tckqf": "300p"})
+    code, figures, rows, stdout, log = sim(config, "adcsf_clk", tmp_path / "out")
+    assert ran(stdout, "adcsf_clk"), stdout
+
+    # CKD edges 4 (SWP rises) and 6 (SWN rises), each with the CKQ rise before it
+    kq, sp, sn = crossings(log, "kq"), crossings(log, "sp"), crossings(log, "sn")
+    assert len(kq) == len(sp) == len(sn) == 2
+    for k, n in enumerate((4, 6)):
+        assert kq[k] == pytest.approx(1e-9 + 25e-12 + (n - 1) * T2 + 500e-12, abs=PRINTED_PS * 1e-12)
+    ckd = [1e-9 + 25e-12 + n * T2 + tckd for n in (4, 6)]
+    for edge, at in ((sp[0], ckd[0]), (sn[1], ckd[1])):
+        assert edge - at == pytest.approx(gate, abs=20e-12)
+    paired = ((sp[0] - kq[0] - T2) + (sn[1] - kq[1] - T2)) / 2 * 1e12
+    assert figures["dly_ps"] == pytest.approx(paired, abs=PRINTED_PS)
+    assert (-7.1 <= figures["dly_ps"] <= 32.9) == (status == "met")
+    assert rows["clk_matched_delay"].startswith(status)
