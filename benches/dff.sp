@@ -10,7 +10,9 @@ dff_r: clock-to-Q, setup, hold and function
 *             for a 1 and for a 0
 *   func_ok   1 if Q and QB follow the fixed pattern below at each check
 * Each setup and hold search brackets the source's edge time and makes 12
-* halvings; the figure is read on the pins in the last passing run.
+* halvings; the figure is read on the pins in the last passing run.  The
+* tests of a 1 are judged at the first clock edge, so their runs end
+* before the second.
 Vsup vdd 0 {vdd}
 Vck ckn 0 pulse({vdd} 0 1n 50p 50p 3.95n 8n)
 Vd dn 0 pwl(0 0 5.2n 0 5.25n {vdd} 13.2n {vdd} 13.25n 0 29.2n 0 29.25n {vdd} 37.2n {vdd} 37.25n 0 70n 0)
@@ -84,24 +86,28 @@ foreach test 1 2 3 4
     set b = 1.1e-9
     set ca = 0.5e-9
     set w = 1
+    set stop = 3n
   end
   if $test = 2
     set a = 2.0e-9
     set b = 3.1e-9
     set ca = 2.5e-9
     set w = 0
+    set stop = 5n
   end
   if $test = 3
     set a = 1.6e-9
     set b = 0.5e-9
     set ca = 0.5e-9
     set w = 1
+    set stop = 3n
   end
   if $test = 4
     set a = 3.6e-9
     set b = 2.5e-9
     set ca = 2.5e-9
     set w = 0
+    set stop = 5n
   end
   set margin = 0
   set step = 0
@@ -129,7 +135,7 @@ foreach test 1 2 3 4
     if $test = 4
       alter @vd[pwl] = [ 0 $vv 0.3n $vv 0.35n 0 2.3n 0 2.35n $vv $ts $vv $te 0 20n 0 ]
     end
-    tran 20p 5n
+    tran 20p $stop
     meas tran tc when v(ck)=$half rise=1 from=$ca
     let tsample = tc + 1.5n
     set tsample = "$&tsample"
