@@ -20,7 +20,7 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
 class Failed(Exception):
-    pass
+    """A run that gave no figures."""
 
 
 def body(path):

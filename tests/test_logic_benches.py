@@ -162,14 +162,14 @@ def test_skew_duty_and_current(tmp_path, tcq, tckd, tckqr, tckqf):
     assert figures["ckq_duty_pct"] == pytest.approx(duty_pct, abs=0.001)
     assert figures["idd_ma"] == pytest.approx(VDD / 9.6e3 * 1e3, rel=1e-4)
     assert figures["rst_edge"] == 1
+    # toggle_ok: the 296 MHz mode only
     assert "toggle_ok" not in figures
 
 
-# The reset and the current are rows at 50 % duty only, so the runs at the
-# other duty cycles end before the second release and print neither.
-
 # The stand-in's CKQ does not depend on CLK2X's duty cycle, so the figures
-# must not either, at the duty cycles of the bench's rows.
+# must not either, at the duty cycles of the bench's rows.  The reset and
+# the current are rows at 50 % duty only, so these runs end before the
+# second release and print neither.
 @pytest.mark.parametrize("duty", [0.4, 0.6])
 def test_skew_and_duty_over_the_clock_duty(tmp_path, duty):
     config = standin(tmp_path, adcsf_clk={"tcq": "200p", "tckd": "260p", "tckqr": "300p", "tckqf": "360p"})
