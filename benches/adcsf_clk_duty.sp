@@ -1,9 +1,10 @@
 adcsf_clk_duty: phases and CKQ duty over the CLK2X duty cycle
-* benches/adcsf_clk.sp with the flash's CKQ input as a capacitor of cflash,
-* the charge that benches/clk_loads.sp measures on the extracted flash at
-* the same corner and clock (benches/adcsf_clk_duty.py runs the two), and
-* the seven dac_drive gates holding D low, plus the same wiring, so that
-* the duty cycles and the 296 MHz mode run in a few minutes.  The seven
+* benches/adcsf_clk.sp with the flash's CKQ input as a capacitor (164 fF,
+* from benches/clk_loads.sp at tt; 157 to 172 fF over the corners) and the
+* seven dac_drive gates holding D low, plus the same wiring, so that the
+* duty cycles and the 296 MHz mode run in a few minutes.  At 50 % duty its
+* skew_ps and idd_ma are compared with those of benches/adcsf_clk.sp, which
+* carries the extracted flash (docs/datasheets/adcsf_clk.md).  The seven
 * gates are one instance of m = 7: they share every node but their
 * unloaded outputs, so each carries the same waveforms.
 * CLK2X at fclk (296 MHz) with 50 ps edges and the given duty, first rising
@@ -24,6 +25,7 @@ adcsf_clk_duty: phases and CKQ duty over the CLK2X duty cycle
 * reset and the current are rows at 50 % duty only, so at other duty
 * cycles the run ends after the phases and the CKQ duty.
 .param fclk = 296e6
+.param cflash = 164f
 .param duty = 0.5
 .param t2 = {1 / fclk}
 Vsup vdd 0 {vdd}

@@ -34,8 +34,7 @@ def standin_sim(config, bench, out, at=None):
         command += ["--at", at]
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert run.returncode in (0, 1) and "Not a sign-off." in run.stdout, run.stdout + run.stderr
-    # a deck's log, or a command's
-    logs = sorted((Path(out) / "spec" / bench).glob("tt*/run.log")) or sorted((Path(out) / "spec" / bench).glob("tt*/command.log"))
+    logs = sorted((Path(out) / "spec" / bench).glob("tt*/run.log"))
     assert len(logs) == 1, logs
     log = logs[0].read_text()
     figures = {}

@@ -1,5 +1,4 @@
 """The gates, dff, dac_drive, adcsf_clk and adcsf_clk_duty benches' own measurements, on ideal stand-ins of known delays."""
-import importlib.util
 import math
 import re
 from pathlib import Path
@@ -27,11 +26,6 @@ T2_592MHZ = 1 / 592e6
 # bench's 60 fF of wiring, one dac_unit_17p14u (10 fF) and four
 # dac_unit_8p57u (5 fF each).
 SWITCH_GATE_F = 10e-15 + 60e-15 + 10e-15 + 4 * 5e-15
-
-# benches/adcsf_clk_duty.py, for its own functions
-spec = importlib.util.spec_from_file_location("adcsf_clk_duty", ROOT / "benches/adcsf_clk_duty.py")
-duty_script = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(duty_script)
 
 
 def standin(folder, **cells):
@@ -214,34 +208,6 @@ def test_divider_that_stops_fails_the_toggle(tmp_path):
     code, figures, rows, stdout, log = sim(config, "adcsf_clk_duty", tmp_path / "out", at="fclk=592e6")
     assert re.search(r"^toggle_ok = 0$", log, re.M)
     assert rows["clk_toggle"].startswith("missed")
-
-
-# --- adcsf_clk_duty.py: the flash's clock load ---
-
-# The stand-in flash is a capacitor on CKQ, so the charge that
-# benches/clk_loads.sp reads is its value, and the duty deck gets it.  The
-# reading is 0.9 % high on an ideal capacitor: the trapezoidal steps ring
-# at the corners of the source's ramp.
-def test_flash_load_reaches_the_duty_deck(tmp_path):
-    code, figures, rows, stdout, log = sim(standin(tmp_path, flash={"c": "300f"}), "adcsf_clk_duty", tmp_path / "out")
-    assert ran(stdout, "adcsf_clk_duty"), stdout
-    assert figures["flash_ff"] == pytest.approx(300, rel=0.01)
-    decks = list((tmp_path / "out/spec/adcsf_clk_duty").glob("tt*/duty/run.sp"))
-    assert len(decks) == 1
-    cflash = re.search(r"^\.param cflash=(\S+)f$", decks[0].read_text(), re.M)
-    assert cflash and float(cflash[1]) == figures["flash_ff"]
-
-
-@pytest.mark.parametrize("log", ["", "flash_ff = 0\n", "flash_ff = -3.2\n", "drive_ff = 174\n", "flash_ff = nan\n",
-                                 "flash_ff = 45x3\n"],
-                         ids=["no log", "no charge", "negative", "missing", "not a number", "garbled"])
-def test_flash_load_that_is_missing_or_wrong_fails(log):
-    with pytest.raises(duty_script.Failed):
-        duty_script.flash_ff(log)
-
-
-def test_flash_load_just_above_zero_is_taken():
-    assert duty_script.flash_ff("flash_ff = 0.001\ndrive_ff = 174\n") == 0.001
 
 
 # --- adcsf_clk.sp: matched delay ---

@@ -10,7 +10,10 @@ namespace eval fl {
     # Copies of dac_drive in parallel in the CKQ path: the flash's clock
     # load is about twice a dac_drive output's (docs/datasheets/adcsf_clk.md).
     variable clk_copies 2
-    variable clk_dummies 12
+    variable clk_dummies 11
+    # Gate loads on CKQ, so that each copy drives what a dac_drive output
+    # drives and the two paths' delays track over the corners.
+    variable clk_ckq_loads 4
 }
 
 proc fl::logic_check {p} {
@@ -130,6 +133,9 @@ proc fl::logic_devices {name} {
             # (benches/clk_loads.sp).
             for {set k 1} {$k <= $fl::clk_dummies} {incr k} {
                 lappend out [fl::pfet XPL$k VDD CQ VDD 4] [fl::nfet XNL$k VSS CQ VSS 4]
+            }
+            for {set k 1} {$k <= $fl::clk_ckq_loads} {incr k} {
+                lappend out [fl::pfet XPK$k VDD CKQ VDD 4] [fl::nfet XNK$k VSS CKQ VSS 4]
             }
         }
         default { error "logic: no cell named '$name'" }

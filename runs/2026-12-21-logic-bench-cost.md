@@ -193,3 +193,9 @@ These were ngspice runs of the decks by hand on the extracted netlists of the be
 - The check against the extracted flash costs about 55 core-minutes and runs only when asked for; it should be run again once the redrawn flash is in.
 - The flash measurement is repeated in the fault's run, where rst_alignment does not need it (about 10 minutes of the fault's 20 here).
 - The reason of logic:spec:clk_idd in signoff/pending still quotes 0.462 mA at ff_hot and 0.359 mA at ss_cold from the 453 fF capacitor.
+
+## After the review in main
+
+The runner benches/adcsf_clk_duty.py and its check benches/flash_load_check.py were taken out again in main on 2026-12-21: the project keeps its benches as ngspice decks and its bench scripts out of Python. With the fixed capacitor of the channel comparators' flash (453 fF at tt, 9 to 16 fF off at four corners) only the current moved beyond its resolution, by up to 2.6 uA, and that row misses by twice its limit.
+The duty deck carries the flash as a fixed capacitor once more, now the redrawn flash's 164 fF at tt, and benches/adcsf_clk.sp with the extracted flash stays the cross-check at 50 % duty.
+The other changes above stay.

@@ -58,12 +58,12 @@ With the channel-drawn comparators CKQ took 84 uA alone.
 | benches/clk_loads.sp | the clock inputs' capacitance at fclk/2: the flash's CKQ and seven dac_drive CK inputs |
 | benches/dac_drive.sp | the slowest 10 to 90 % edge of SWP and SWN into the five DAC units and 60 fF, D rising and falling; CK to output |
 | benches/adcsf_clk.sp | with the extracted flash, seven extracted dac_drive gates (the first driving five DAC units) and the wiring: the DAC switch gates' mean 50 % time after a CKD edge minus CKQ's 50 % time at the flash before it, minus Ts/2 |
-| benches/adcsf_clk_duty.sp | the same with the flash as a capacitor of the charge that benches/clk_loads.sp measures at the same corner and clock (benches/adcsf_clk_duty.py runs the two), at CLK2X duty 40, 50 and 60 %: CKD rising minus CQ rising minus Ts/2, CKQ's duty, the CLK2X edge of the first CKQ rise after RST falls for two releases an odd number of edges apart, the supply current, and CKQ's period at 592 MHz |
+| benches/adcsf_clk_duty.sp | the same with the loads as capacitors (the flash's 164 fF, its tt value, and the seven gates' own inputs plus the wiring), at CLK2X duty 40, 50 and 60 %: CKD rising minus CQ rising minus Ts/2, CKQ's duty, the CLK2X edge of the first CKQ rise after RST falls for two releases an odd number of edges apart, the supply current, and CKQ's period at 592 MHz |
 
 CQ is the point of the CKQ path equivalent to CKD (both leave a buffer of the same kind), so the skew row compares those two, each CQ rise with the first CKD rise after it; the copies' delay is the subject of the matched-delay row.
 The capacitor lets the three duty cycles and the 296 MHz mode run in about a minute each.
-Its value follows the flash at every corner, and benches/flash_load_check.py compares the duty bench's figures with those of the same deck on the extracted flash (bench adcsf_clk_duty_flash, which no row uses, so it runs only when asked for); runs/2026-12-21-logic-bench-cost.md has the comparison at every corner and duty cycle.
-At 50 % the skew that benches/adcsf_clk.sp prints with the extracted loads is a second cross-check (Results).
+Its value is the flash's at tt; over the corners the flash reads 157 to 172 fF (benches/clk_loads.sp, Hand calculations).
+At 50 % the skew and the current that benches/adcsf_clk.sp prints with the extracted loads are the cross-check (Results).
 
 ## Results
 

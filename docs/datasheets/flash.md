@@ -78,7 +78,7 @@ The picture is build/blocks/flash.gds drawn by `klayout -zz -r docs/picture.py` 
 benches/flash.sp drives VQP - VQN from ideal sources with VREFP and VREFN at 0.9 and 0.3 V.
 For the threshold row it checks each comparator, from the outermost inwards, at its nominal threshold minus and plus 10 mV (the row's limit): T[k] must be low at the first and high at the second, read 3 ns after the CKQ edge.
 The row's figure is 1 when all seven pass, and the check stops at the first comparator that fails.
-With full = 1 it also finds each threshold by bisection between those two points (7 halvings, 0.16 mV), which the results below quote; a single corner of that form takes about 8 minutes of ngspice on the extraction, too long for CI at seven corners.
+With full = 1 it also finds each threshold by bisection between those two points (7 halvings, 0.16 mV), which the results below quote; it is run for the datasheet, not in CI.
 The supply row toggles the input between -0.6 and +0.6 V at every clock, so every comparator decides anew each time, and sums the currents of VDD, VREFP and IREF's source over two clocks.
 benches/flash_cin.sp holds CKQ low, so that the preamps track the input, drives VQP and VQN with 0.5 V of opposite AC at 100 MHz about the inputs 0, +0.3 and +0.6 V, and prints the largest capacitance of a side, the imaginary part of its source's current over 2 pi f x 0.5 V.
 
@@ -95,6 +95,14 @@ The figures below come from `signoff run signoff/comparator.toml` on 2026-12-21 
 The input capacitance row holds the load that benches/ota5.sp puts on ota5 for the flash (340 fF a side); its bench reads each side at the inputs 0, +0.3 and +0.6 V, and the largest is on VQP at +0.6 V, where the preamps' input devices on VQP carry the most current.
 With the channel comparators the supply current read 0.414 to 0.618 mA and missed at ff_hot and ff_cold.
 
-FULLFORM
+The full form (`signoff sim signoff/comparator.toml flash --corner CORNER --at full=1`, on the same product files and date) finds each threshold's error by bisection, at three corners; a corner takes about 3 minutes on the extraction.
+
+| corner | threshold errors of comparators 0 to 6, mV |
+|---|---|
+| tt | 1.02, 1.17, 1.17, 0.86, 0.70, 0.70, 0.86 |
+| ss_cold | 1.33, 1.64, 1.49, 0.55, -0.39, -0.39, -0.08 |
+| ff_hot | 1.02, 1.17, 1.02, -1.17, 1.33, 1.48, 1.48 |
+
+Every error lies within 1.7 mV of zero, against -1.0 to -7.0 mV with the channel comparators, whose own threshold moved every comparator together with the corner.
 
 The fault comp_pair_missized (tests/faults/comp_pair_missized.patch) draws comparator 6 with its signal pair four times as wide, which moves its threshold by about -122 mV on the schematic, and the threshold row catches it in the same run (0 at every corner).
