@@ -82,7 +82,7 @@ Each clock discharges OA and DA of the deciding side (about 21 and 11 fF with th
 The estimate is 37 uA; it leaves out the buffers' and the NOR gates' crossover current and the devices' junctions.
 
 Clock input.
-XCK's gates (4 um) and the four reset switches (4 um) are about 10 fF and the clock's wiring 6.6 fF, about 17 fF a comparator; with the flash's clock track (26 fF beyond the comparators' own) the flash's CKQ input is about 144 fF, against 165 fF that benches/clk_loads.sp reads on its extraction at tt.
+XCK's gates (4 um) and the four reset switches (4 um) are about 10 fF and the clock's wiring 6.6 fF, about 17 fF a comparator; with the flash's clock track (26 fF beyond the comparators' own) the flash's CKQ input is about 144 fF, against 164 fF that benches/clk_loads.sp reads on its extraction at tt.
 
 ## Layout
 

@@ -65,7 +65,7 @@ Wiring capacitance of the flash's inputs and clock, C extraction at tt (`signoff
 | VQN | 309.7 fF | 142.5 fF |
 | CKQ | 283.8 fF | 71.7 fF |
 
-With the devices, the clock input takes 165 fF on its extraction at tt (benches/clk_loads.sp), 453 fF before.
+With the devices, the clock input takes 164 fF on its extraction at tt (benches/clk_loads.sp), 453 fF before.
 VQN carries more than VQP: in each comparator INN's track lies beside the VSS track over its length, and in the crossbar VQN lies beside IREF.
 The flash's area is 48,722 um2, against 66,006 um2 with the channel comparators.
 
