@@ -197,12 +197,12 @@ proc fl::comparator_latch {name p build xvdd} {
     set e2 [expr {$xq - $edge}]
     set ol [expr {$e2 - $w2}]
     load ${name}_h -silent
-    foreach {cell X w} [list [dict get $s1 cell] $e1 $w1 [dict get $s2 cell] $ol $w2] {
-        set box [expr {$cell eq [dict get $s1 cell] ? [dict get $s1 box] : [dict get $s2 box]}]
-        set x0 [lindex $box 0]
-        getcell $cell child 0 0 parent [fl::snap [expr {$X - $x0}]]um 0um
+    # Side A's strips with their left edges at X, side B's mirrored.
+    foreach strip [list $s1 $s2] X [list $e1 $ol] {
+        set x0 [lindex [dict get $strip box] 0]
+        getcell [dict get $strip cell] child 0 0 parent [fl::snap [expr {$X - $x0}]]um 0um
         select clear
-        getcell $cell child 0 0 parent [fl::snap [expr {-$X + $x0}]]um 0um h
+        getcell [dict get $strip cell] child 0 0 parent [fl::snap [expr {$x0 - $X}]]um 0um h
         select clear
     }
 
