@@ -101,10 +101,10 @@ Its ports' tracks run up to the top edge, where the flash's crossbar meets them,
 PA and PB rise from the latch either side of the VDD track on the axis, each with a VSS track on its other side over its length; VSS_B, side B's, is joined to VSS by the latch's rails.
 
 PA and PB must carry the same capacitance, because the latch's kick at the clock edge leaves them by the ratio of the kick to their capacitance.
-In a working-tree run of this layout on 2026-12-21, in which row 1 of the preamp started with XRA, PA carried 39.7 fF and PB 34.8 fF, and the layout's own threshold read 2.3 mV at ss_cold (an ngspice -b deck outside the benches on the extraction, with rail switches presetting the output latch); 5 fF added to PB in that netlist took it to 0.005 mV.
+In a run on the layout of commit eca0784 on 2026-12-21, in which row 1 of the preamp started with XRA, PA carried 39.7 fF and PB 34.8 fF, and the layout's own threshold read 2.3 mV at ss_cold (an ngspice -b deck outside the benches on the extraction, with rail switches presetting the output latch); 5 fF added to PB in that netlist took it to 0.005 mV.
 With row 1 starting with XIB, so that PA and PB each lie next to the common source's bus in one row, and VSS_B run up to the top edge as VSS is, PA and PB carry 40.6 and 39.7 fF and the same deck reads 0.6 mV.
 
-Wiring capacitance of the nets, C extraction at tt (`signoff run` of a configuration holding the cell alone, `--only drawn`, 2026-12-21), for the channel layout of commit 2accb23 and this one:
+Wiring capacitance of the nets, C extraction at tt (`signoff run` of a configuration holding the cell alone, `--only drawn`, 2026-12-21), for the channel layout of commit 2accb23 and the compact latch of commit 307c535:
 
 | net | channel layout | compact latch |
 |---|---|---|

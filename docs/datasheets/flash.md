@@ -57,7 +57,7 @@ The crossbar's tracks run the flash's whole width, about 0.5 mm, so their order 
 From the comparators up they are VSS, VQP, VDD, VQN, IREF, VREFP, the joints R1 to R13 and VREFN, 1 um apart: the inputs come first, for the shortest lines, each between two quiet tracks, and the clock is on the other side of the comparators altogether.
 An earlier floor plan ran the clock at the bottom of the crossbar behind the supplies; with CKQ between IREF and VQP at the bus spacing of 0.3 um, the clock's edge, coupled into the input and the joints, had moved the top comparator's threshold by -12 mV at ss_cold in a working-tree run on 2026-12-21 (not committed).
 
-Wiring capacitance of the flash's inputs and clock, C extraction at tt (`signoff run` of a configuration holding the comparator and the flash, `--only drawn`, 2026-12-21):
+Wiring capacitance of the flash's inputs and clock, C extraction at tt (`signoff run` of a configuration holding the comparator and the flash, `--only drawn`, 2026-12-21, on commits 2accb23 and 307c535):
 
 | net | channel comparators, commit 2accb23 | compact latch |
 |---|---|---|
