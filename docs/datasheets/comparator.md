@@ -113,7 +113,7 @@ Wiring capacitance of the nets, C extraction at tt (`signoff run` of a configura
 | T | 34.6 fF | 9.5 fF |
 | CK | 35.3 fF | 6.6 fF |
 | Q, QB | 44.0, 44.3 fF | 19.2, 19.1 fF |
-| INP, INN | 30.3, 36.2 fF | 7.3, 12.3 fF |
+| INP, INN | 30.3, 36.2 fF | 7.3, 10.3 fF |
 | PA, PB | 26.5, 23.9 fF | 40.6, 39.7 fF |
 
 PA and PB carry more than in the channel layout, because they now run the channel's height from the latch at the foot to the preamp at the top; their time constant with the load, about 27 kOhm x 50 fF = 1.3 ns, sets how fast the preamp follows the input within the clock's low phase.

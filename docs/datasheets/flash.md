@@ -62,7 +62,7 @@ Wiring capacitance of the flash's inputs and clock, C extraction at tt (`signoff
 | net | channel comparators, commit 2accb23 | compact latch |
 |---|---|---|
 | VQP | 276.5 fF | 104.5 fF |
-| VQN | 309.7 fF | 142.5 fF |
+| VQN | 309.7 fF | 128.3 fF |
 | CKQ | 283.8 fF | 71.7 fF |
 
 With the devices, the clock input takes 164 fF on its extraction at tt (benches/clk_loads.sp), 453 fF before.
