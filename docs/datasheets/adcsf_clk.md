@@ -44,7 +44,8 @@ CKQ's 185 fF is 1.7 times that, so two copies in parallel drive it, and 4 load p
 
 Edge into the DAC gates.
 The last inverter (3.6 um of nmos) conducts about 760 uA at ss_hot, so 10 to 90 % of 1.08 V on 110 fF takes 0.8 x 1.08 V x 110 fF / 760 uA = 125 ps with a step at its input.
-The DAC unit must settle to 1 % within 0.8 ns (the architecture's target), so the row's limit is 200 ps, which leaves 0.6 ns for the current itself.
+The DAC unit must settle to 1 % within 0.8 ns (the architecture's target), and the row's limit is 200 ps.
+An edge within that limit does not make the DAC1 unit settle in time: driven by dac_drive into this load, the unit misses 0.8 ns at ss_cold and ss_hot, and its own settling row is met with 50 ps edges only (dac_unit.md, fanloop:bench:dac_settling in signoff/pending).
 
 Supply current.
 Each CKQ period charges CKQ's 220 fF once, 39 uA at 148 MHz and 1.2 V, and CKD's 214 fF, 38 uA, and CQ's matching load takes as much as CKD.

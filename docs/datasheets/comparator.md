@@ -6,9 +6,11 @@ Q is high when INP - INN is larger than REFP - REFN.
 
 The preamp has four nmos devices on one source node and one nmos tail.
 INP and REFN drive side A, INN and REFP side B, and each side has an rppd load.
-The sides' currents are equal where INP - INN = REFP - REFN, whatever the common mode of each pair, because the device on INP at that point matches the device on REFP and the one on REFN matches the one on INN.
+The sides' currents are equal where INP - INN = REFP - REFN when the input's common mode equals the reference's, 0.6 V from the ladder.
 This lets one cell serve every threshold of the flash, from 0 to +-0.514 V, with inputs that swing from 0.3 to 0.9 V a side.
 A plain pair on the input and another on the reference would need a linear range of +-0.5 V, which no pair has at 1.08 V.
+If the input's common mode lies d under the reference's, only the middle threshold stays where it was.
+At every other threshold the devices on the low side of each pair (INN and REFN above the middle, INP and REFP below it) carry almost no current, so the cell compares INP with REFP, or INN with REFN, on their own, and the threshold moves away from zero by about 2d (towards zero when the input sits high).
 
 While CK is low, pmos switches hold the latch's outputs OA and OB and its internal nodes DA and DB at VDD.
 When CK rises, the preamp's outputs PA and PB steer the tail current of the latch, one side falls faster, and the cross-coupled inverters regenerate the difference.
@@ -61,6 +63,10 @@ Preamp gain.
 At the middle threshold each side's output moves by gm times half the input through its load in parallel with two devices' gds, so A = gm / (1/R + 2 gds) = 0.118 mS / 46.5 uS = 2.54.
 At the top threshold only XIA and XRB conduct and their common source follows half the input, so A = 0.5 x 0.215 mS / (1/R + gds) = 2.17.
 The load has 4 units, not 5, for the decision time (below): the preamp's outputs sit 10 uA x 27 kOhm under VDD, 0.27 V in place of 0.34 V, which gives the latch's input pair more gate drive at ss_cold.
+
+Input common mode.
+At the top threshold only XIA and XRB conduct, on one source node, so the sides balance where INP = REFP, that is where INP - INN = REFP - REFN + 2 (0.6 V - the input's common mode): the sensitivity is 2 mV of threshold for each mV of common mode.
+A .dc sweep of the schematic's preamp at tt with CK low (ngspice -b outside the benches, on the build of commit cc188cc, 2026-12-22, the tail on the flash's diode) moved the thresholds at +2, +3 and -3 LSB away from zero by 29.4 mV and the one at +1 LSB by 28.9 mV for an input common mode 14.7 mV under 0.6 V, and the middle one by less than 1 uV.
 
 Offset.
 The kit's nmos threshold coefficient is 3.9 mV um (analysis/pelgrom.tcl reads it from the kit), so each 8 um2 preamp device has 1.95 mV of threshold sigma.

@@ -51,6 +51,7 @@ From `signoff run signoff/primitives.toml` at commit 65d4b62, 2026-12-20 (runs/2
 | DAC1 unit current sigma, from two units (difference / sqrt 2), 100 fixed seeds | at most 0.1 | 0.049555 | % | tt, sigma of 100 samples | 0.049555 | 0.049555 | met |
 | DAC1 unit output resistance at the virtual ground, 0.6 V | at least 1 | 2.5649 | MOhm | ss_hot | 2.5649 | 15.315 | met |
 | DAC1 unit current settles to 1 % after a 50 ps switch edge | at most 0.8 | 0.62443 | ns | ss_cold | 0.36293 | 0.62443 | met |
+- The settling row holds with 50 ps switch edges only: driven by dac_drive into its documented load, a DAC1 unit misses 0.8 ns at ss_cold and ss_hot (fanloop:bench:dac_settling in signoff/pending).
 
 Against the hand calculations (same run, tt; the tests tests/test_pelgrom.py and tests/test_dac_hand.py repeat these at every `make test`):
 

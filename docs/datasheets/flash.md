@@ -41,6 +41,7 @@ What remains is dynamic: the preamp's gate-drain capacitance kicks the ladder jo
 The kick on a joint is about the same as on an input of the kickback bench (1 to 2 mV), and the outer comparators, whose two references lie far apart on the ladder, see it least evenly.
 The limit is +-10 mV.
 The single comparator's own threshold on its extraction (comparator.md) adds to each of them.
+A difference between the inputs' common mode (ota5's output common mode in the modulator) and the ladder's 0.6 V moves every threshold but the middle one by about twice that difference (comparator.md), so the modulator's threshold budget must count it.
 
 Supply current.
 Seven comparators at about 45 to 48 uA each on the extraction at tt (comparator.md), the ladder's 58.5 uA and IREF's 10 uA give about 0.38 to 0.40 mA, against the limit of 0.6 mA.
@@ -88,7 +89,7 @@ The figures below come from `signoff run signoff/comparator.toml` on 2026-12-21 
 
 | row | limit | result | worst at |
 |---|---|---|---|
-| each threshold within 10 mV of nominal, no mismatch | 1 | 1 at every corner | |
+| each threshold within 10 mV of nominal, no mismatch, the inputs' common mode at the ladder's 0.6 V | 1 | 1 at every corner | |
 | supply current at 148 MHz, ladder and IREF included | <= 0.6 mA | 0.351 to 0.438 mA | ff_hot |
 | input capacitance a side, differential drive at 100 MHz, CKQ low | <= 340 fF | 235 to 309 fF | ss_hot |
 
